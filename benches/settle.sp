@@ -1,0 +1,15 @@
+TILLER settle: tracking within 100 clocks from four codes below the ideal MPP code
+.param light_uw=100
+.param t_pd=1.2u
+* ideal MPP code from the pump equation I_IN = 2 f_P C_F (2 V_IN - V_OUT)
+.param i_mpp = {iph - 6.03p*(exp(vmpp/0.0715) - 1)}
+.param code_start = {floor(i_mpp/(1e6*4.72p*(vmpp - vdd/2)) + 0.5) - 4}
+.include lib/macro.inc
+.save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+.tran 20n 205u
+.control
+run
+set wr_singlescale
+wrdata settle.dat v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+.endc
+.end

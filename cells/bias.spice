@@ -1,0 +1,93 @@
+* Self-biased subthreshold current reference with V_REF and V_CM
+.subckt bias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi vref vcm
+
+* power-down inverter
+XMinvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* beta-multiplier core, 100 nA a branch
+XM1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 21, moderate inversion for mirror matching
+XM2 vgp vgn rs vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 8x XM1, gm/ID 26, dVGS about 85 mV
+XRS1 rs s1 vss sky130_fd_pr__res_high_po w=0.35 l=215.0
+XRS2 s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=215.0
+XRS3 s2 s3 vss sky130_fd_pr__res_high_po w=0.35 l=215.0
+XRS4 s3 vss vss sky130_fd_pr__res_high_po w=0.35 l=215.0
+XM3 vgp vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ LVT keeps headroom at 1.35 V
+XM4 vgn vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down clamps
+XMpdn vgn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpdp vgp pdb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* start-up
+XMsu1 su1 pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsu2 st vgn su1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ strong at vgn = 0, about 1 nA once running
+XMs2 st vgn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4x XM1
+XMs3 vgp st vgn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs4 st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* current sinks
+XMo1 ib_buf vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo2 ib_dv vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo3 ib_di vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo4 ib_divv vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo5 ib_divi vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* V_CM
+* A PTAT current into a resistor keeps V_CM within about 10% over the corners.
+XM5 vcm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRCM1 vcm cm1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM2 cm1 cm2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM3 cm2 cm3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM4 cm3 cm4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM5 cm4 cm5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM6 cm5 cm6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM7 cm6 cm7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM8 cm7 cm8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM9 cm8 cm9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM10 cm9 cm10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM11 cm10 cm11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM12 cm11 cm12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM13 cm12 cm13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM14 cm13 cm14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM15 cm14 cm15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM16 cm15 cm16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM17 cm16 cm17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM18 cm17 cm18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM19 cm18 cm19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM20 cm19 cm20 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM21 cm20 cm21 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM22 cm21 cm22 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM23 cm22 cm23 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM24 cm23 cm24 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM25 cm24 cm25 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM26 cm25 cm26 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM27 cm26 cm27 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM28 cm27 cm28 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM29 cm28 cm29 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM30 cm29 cm30 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM31 cm30 cm31 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM32 cm31 cm32 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM33 cm32 cm33 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM34 cm33 cm34 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM35 cm34 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+
+* V_REF
+* The differentiator blanks dump charge into V_REF every cycle, so it comes from a diode (about
+* 360 kohm) rather than from a resistor tap. NMOS threshold spreads far less than LVT PMOS.
+XM7 vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 vref vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ VGS at 100 nA is V_REF, gm/ID 26, weak inversion
+
+* decoupling
+XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=28  $ accumulation, 40 pF
+XCcm vss vcm vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12  $ 17 pF
+
+* wire estimate
+Cw_ib_buf ib_buf vss 5f
+Cw_ib_dv ib_dv vss 5f
+Cw_ib_di ib_di vss 5f
+Cw_ib_divv ib_divv vss 5f
+Cw_ib_divi ib_divi vss 5f
+Cw_vref vref vss 5f
+Cw_vcm vcm vss 5f
+.ends bias

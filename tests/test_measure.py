@@ -1,0 +1,192 @@
+import numpy as np
+import pytest
+
+from tiller import measure, pv
+from tiller.pv import MeasurementError
+
+PHOTOCURRENT = pv.photocurrent(20)
+
+
+def test_mpp_of_bench_cell_matches_its_table():
+    # bench cell: V_MPP 0.900, 0.957, 1.000 V at 20, 50, 100 uW
+    for light, v_expected in ((20, 0.900), (50, 0.957), (100, 1.000)):
+        v_mpp, p_mpp = pv.mpp(pv.photocurrent(light))
+        assert v_mpp == pytest.approx(v_expected, abs=2e-3)
+        assert p_mpp == pytest.approx(light * 1e-6, rel=2e-3)
+
+
+def test_mpp_of_synthetic_curve_with_known_answer():
+    # An ideal diode cell with no series resistance has V_MPP solving (1 + V/A) exp(V/A) = 1 + I_PH/I_0.
+    slope, saturation, iph = 0.05, 1e-10, 50e-6
+    v_mpp, _ = pv.mpp(iph, slope=slope, saturation=saturation, series=0.0)
+    x = v_mpp / slope
+    assert (1 + x) * np.exp(x) == pytest.approx(1 + iph / saturation, rel=2e-3)
+    doubled, _ = pv.mpp(iph, slope=2 * slope, saturation=saturation, series=0.0)
+    assert doubled > 1.5 * v_mpp
+
+
+def test_unknown_light_and_bad_photocurrent_fail():
+    with pytest.raises(MeasurementError):
+        pv.photocurrent(30)
+    with pytest.raises(MeasurementError):
+        pv.mpp(0.0)
+
+
+def cell_waveform(v_of_t, stop=100e-6, points=20001):
+    time = np.linspace(0, stop, points)
+    volts = v_of_t(time)
+    return time, volts, pv.current(volts, PHOTOCURRENT)
+
+
+def test_track_pct_at_and_off_the_mpp():
+    v_mpp, p_mpp = pv.mpp(PHOTOCURRENT)
+    time, volts, amps = cell_waveform(lambda t: np.full_like(t, v_mpp))
+    assert measure.track_pct(time, volts, amps, p_mpp, 10e-6, 90e-6) == pytest.approx(100, abs=0.01)
+    time, volts, amps = cell_waveform(lambda t: np.full_like(t, 0.8 * v_mpp))
+    off = measure.track_pct(time, volts, amps, p_mpp, 10e-6, 90e-6)
+    assert 60 < off < 99
+    # a factor of 2 in P_MPP shows
+    assert measure.track_pct(time, volts, amps, 2 * p_mpp, 10e-6, 90e-6) == pytest.approx(off / 2)
+
+
+def test_track_pct_averages_only_its_window():
+    v_mpp, p_mpp = pv.mpp(PHOTOCURRENT)
+    time, volts, amps = cell_waveform(lambda t: np.where(t < 50e-6, 0.7 * v_mpp, v_mpp))
+    late = measure.track_pct(time, volts, amps, p_mpp, 60e-6, 90e-6)
+    early = measure.track_pct(time, volts, amps, p_mpp, 10e-6, 40e-6)
+    assert late == pytest.approx(100, abs=0.01)
+    assert early < late - 5
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(time, time, 0.5e-6, 2e-6)
+    with pytest.raises(MeasurementError):
+        measure.window_mean(time, time, 0.6e-6, 0.5e-6)
+
+
+def test_crossings_find_each_edge():
+    time = np.linspace(0.25, 3.75, 3501)
+    square = (np.sin(2 * np.pi * time) > 0).astype(float)
+    rises = measure.crossings(time, square, 0.5, "rise")
+    falls = measure.crossings(time, square, 0.5, "fall")
+    assert rises == pytest.approx([1, 2, 3], abs=2e-3)
+    assert falls == pytest.approx([0.5, 1.5, 2.5, 3.5], abs=2e-3)
+    assert measure.crossings(time, square, 0.5, "both").size == 7
+    with pytest.raises(ValueError):
+        measure.crossings(time, square, 0.5, "up")
+
+
+def test_decode_code_bit_order():
+    vdd = 1.5
+    bits = np.zeros((7, 3))
+    bits[0, 1] = vdd  # code 1
+    bits[6, 2] = vdd  # code 64
+    assert list(measure.decode_code(bits, vdd)) == [0, 1, 64]
+    with pytest.raises(MeasurementError):
+        measure.decode_code(bits[:6], vdd)
+
+
+def staircase(codes, period=16e-6, start=0.0):
+    time = np.arange(0, start + period * len(codes), 0.1e-6)
+    index = np.clip(((time - start) // period).astype(int), 0, len(codes) - 1)
+    return time, np.asarray(codes)[index]
+
+
+def test_steps_toward_counts_each_side():
+    time, code = staircase([40, 41, 42, 42, 43, 43])
+    steps = measure.code_steps(time, code, 1e-6, 16e-6, 4)
+    assert list(steps) == [1, 1, 0, 1]
+    # above V_MPP, a higher code is toward; below, a lower one
+    assert measure.steps_toward(steps, +1) == 3
+    assert measure.steps_toward(steps, -1) == 0
+    time, code = staircase([40, 39, 40, 39, 38, 38])
+    steps = measure.code_steps(time, code, 1e-6, 16e-6, 4)
+    assert measure.steps_toward(steps, -1) == 3
+    assert measure.steps_toward(steps, +1) == 1
+
+
+def test_steps_need_the_whole_run_and_a_side():
+    time, code = staircase([40, 41])
+    with pytest.raises(MeasurementError):
+        measure.code_steps(time, code, 1e-6, 16e-6, 4)
+    with pytest.raises(MeasurementError):
+        measure.steps_toward(np.array([1]), 0)
+
+
+def test_threshold_interpolates_in_either_order():
+    v_mpp, _ = pv.mpp(PHOTOCURRENT)
+    v_in = v_mpp * np.array([0.94, 0.97, 1.00, 1.03, 1.06])
+    share = np.array([0.0, 0.0, 0.5, 1.0, 1.0])
+    assert measure.threshold(v_in, share) == pytest.approx(v_mpp, rel=1e-9)
+    assert measure.threshold(v_in[::-1], share[::-1]) == pytest.approx(v_mpp, rel=1e-9)
+    shifted = measure.threshold(v_in, np.array([0.0, 0.25, 1.0, 1.0, 1.0]))
+    assert measure.error_pct(shifted, v_mpp) == pytest.approx(-3 + 3 * 0.25 / 0.75, abs=1e-6)
+
+
+def test_threshold_sign_and_missing_crossing():
+    v_in = np.array([0.85, 0.90, 0.95])
+    assert measure.threshold(v_in, np.array([0.0, 0.0, 1.0])) > 0.90
+    assert measure.threshold(v_in, np.array([0.0, 1.0, 1.0])) < 0.90
+    with pytest.raises(MeasurementError):
+        measure.threshold(v_in, np.array([1.0, 1.0, 1.0]))
+    with pytest.raises(MeasurementError):
+        measure.threshold(np.array([0.85, 0.90, 0.95, 1.0]), np.array([0.0, 1.0, 0.0, 1.0]))
+    with pytest.raises(MeasurementError):
+        measure.threshold(v_in[:1], np.array([1.0]))
+
+
+def test_error_pct_sign():
+    assert measure.error_pct(0.954, 0.9) == pytest.approx(6.0)
+    assert measure.error_pct(0.846, 0.9) == pytest.approx(-6.0)
+
+
+def test_wake_time_and_first_decision():
+    vdd = 1.5
+    time = np.arange(0, 60e-6, 0.01e-6)
+    pd = np.where(time < 5e-6, vdd, 0.0)
+    taken = np.where(time < 41e-6, 0.0, vdd)
+    decision = np.where(time < 41e-6, 0.0, vdd)
+    wake_s, first = measure.wake(time, pd, taken, decision, vdd)
+    assert wake_s == pytest.approx(36e-6, abs=0.02e-6)
+    assert first == 1
+    wake_s, first = measure.wake(time, pd, taken, np.zeros_like(time), vdd)
+    assert first == 0
+
+
+def test_wake_without_release_or_decision_fails():
+    vdd = 1.5
+    time = np.arange(0, 10e-6, 0.01e-6)
+    with pytest.raises(MeasurementError):
+        measure.wake(time, np.full_like(time, vdd), np.zeros_like(time), np.zeros_like(time), vdd)
+    with pytest.raises(MeasurementError):
+        measure.wake(time, np.where(time < 5e-6, vdd, 0.0), np.zeros_like(time), np.zeros_like(time), vdd)
+
+
+def test_derivatives_of_a_known_ramp():
+    time = np.linspace(0, 4e-6, 4001)
+    volts = 0.9 + 1e4 * time - 2e8 * time**2
+    first, second = measure.derivatives(time, volts, 3e-6, 1.5e-6)
+    assert first == pytest.approx(1e4 - 4e8 * 3e-6, rel=1e-6)
+    assert second == pytest.approx(-4e8, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        measure.derivatives(time[:3], volts[:3], 3e-6, 1.5e-6)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "run.dat"
+    time = np.linspace(0, 1e-6, 5)
+    np.savetxt(path, np.column_stack([time, time * 2, time * 3]))
+    data = measure.read_wrdata(path, ["a", "b"])
+    assert data["b"] == pytest.approx(time * 3)
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["a", "b", "c"])
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(tmp_path / "none.dat", ["a"])
+    path.write_text("0 1 nan\n1 2 3\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["a", "b"])
+    path.write_text("0 1 garbled\n1 2 3\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(path, ["a"])

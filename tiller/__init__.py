@@ -1,0 +1,1 @@
+"""Measurements and the loop model of the TILLER harvester."""

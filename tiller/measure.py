@@ -1,0 +1,145 @@
+"""Waveform measurements of the TILLER benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .pv import MeasurementError, current, mpp
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice `wrdata` file written with `set wr_singlescale`, as {"time": t, name: values}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing: the deck wrote no waveform")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is not a numeric wrdata table: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 1 + len(names):
+        raise MeasurementError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
+                               f"expected time and {', '.join(names)}")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not a number")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards, so it holds more than one run")
+    return {"time": time} | {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, signal, level, edge="rise"):
+    """Interpolated times where `signal` crosses `level`, rising, falling or either way."""
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge is rise, fall or both, not {edge!r}")
+    above = np.asarray(signal) > level
+    steps = np.flatnonzero(above[1:] != above[:-1])
+    if edge != "both":
+        steps = steps[above[steps + 1] == (edge == "rise")]
+    t0, t1 = time[steps], time[steps + 1]
+    s0, s1 = signal[steps], signal[steps + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of `signal` over [start, stop], by the trapezoid rule on its own samples."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def track_pct(time, v_cell, i_cell, p_mpp, start, stop):
+    """Mean cell power over the window, in percent of the cell's P_MPP."""
+    if not p_mpp > 0:
+        raise MeasurementError(f"P_MPP must be positive, got {p_mpp!r}")
+    return 100.0 * window_mean(time, np.asarray(v_cell) * np.asarray(i_cell), start, stop) / p_mpp
+
+
+def decode_code(bits, vdd):
+    """The 7-bit code from its bit voltages, bit 0 first, each read against half the supply."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] != 7:
+        raise MeasurementError(f"a code needs 7 bit waveforms, got an array of shape {bits.shape}")
+    weights = (1 << np.arange(7))[:, None]
+    return ((bits > 0.5 * vdd) * weights).sum(axis=0)
+
+
+def code_steps(time, code, start, period, count):
+    """Code change over each of `count` vote periods from `start`, read at the period boundaries."""
+    marks = start + period * np.arange(count + 1)
+    if marks[-1] > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.1f} us, before the last of {count} votes "
+                               f"({marks[-1] * 1e6:.1f} us)")
+    index = np.searchsorted(time, marks, side="right") - 1
+    return np.diff(np.asarray(code)[index])
+
+
+def steps_toward(steps, side):
+    """How many code steps move V_IN toward V_MPP. side = +1 starts above V_MPP, where a higher code
+    (more flying capacitance) lowers V_IN; side = -1 starts below, where a lower code raises it."""
+    if side not in (-1, 1):
+        raise MeasurementError(f"side is -1 or +1, not {side!r}")
+    return int(np.sum(np.sign(steps) == side))
+
+
+def threshold(v_in, above_share):
+    """V_IN at which the latched decision turns from "below" to "above", interpolated where the share of
+    "above" decisions crosses one half. The points may come in any order of V_IN."""
+    v_in, above_share = np.asarray(v_in, dtype=float), np.asarray(above_share, dtype=float)
+    if v_in.size < 2 or v_in.size != above_share.size:
+        raise MeasurementError("a threshold needs two or more points of V_IN with their decisions")
+    order = np.argsort(v_in)
+    v_in, above_share = v_in[order], above_share[order]
+    found = np.flatnonzero((above_share[:-1] < 0.5) & (above_share[1:] >= 0.5))
+    if found.size == 0:
+        raise MeasurementError("the decision never turns from below to above over the sweep "
+                               f"(V_IN {v_in[0]:.4f} to {v_in[-1]:.4f} V)")
+    if found.size > 1:
+        raise MeasurementError(f"the decision turns {found.size} times over the sweep, so no one threshold")
+    k = found[0]
+    return float(v_in[k] + (0.5 - above_share[k]) * (v_in[k + 1] - v_in[k]) / (above_share[k + 1] - above_share[k]))
+
+
+def error_pct(value, reference):
+    return 100.0 * (value - reference) / reference
+
+
+def wake(time, pd, taken, decision, vdd):
+    """(wake time in s, first decision) from the fall of PD to the first counted decision (a toggle of taken)."""
+    releases = crossings(time, pd, 0.5 * vdd, "fall")
+    if releases.size == 0:
+        raise MeasurementError("PD is never released")
+    release = releases[0]
+    toggles = crossings(time, taken, 0.5 * vdd, "both")
+    toggles = toggles[toggles > release]
+    if toggles.size == 0:
+        raise MeasurementError("no decision is counted after PD release")
+    first = toggles[0]
+    after = np.searchsorted(time, first) + 1
+    if after >= time.size:
+        raise MeasurementError("the run ends at the first decision")
+    return float(first - release), int(decision[after] > 0.5 * vdd)
+
+
+def derivatives(time, signal, at, span, order=3):
+    """First and second time derivatives at `at` of a polynomial fitted over [at - span, at]."""
+    inside = (time >= at - span) & (time <= at)
+    if np.count_nonzero(inside) < order + 2:
+        raise MeasurementError(f"only {np.count_nonzero(inside)} samples in the {span * 1e6:.2f} us fit window")
+    x = (time[inside] - at) / span
+    poly = np.polynomial.Polynomial.fit(x, signal[inside], order, domain=[-1, 1], window=[-1, 1])
+    return float(poly.deriv(1)(0.0) / span), float(poly.deriv(2)(0.0) / span**2)
+
+
+def cell_power_ratio(v_in, iph):
+    """P_IN/P_MPP in percent for a cell held at v_in."""
+    _, p_mpp = mpp(iph)
+    return 100.0 * float(v_in) * float(current(v_in, iph)) / p_mpp
+
+
+def finite(name, value):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a number")
+    return value
