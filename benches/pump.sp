@@ -29,9 +29,11 @@ Vclk clksrc 0 pulse(0 {vdd} 0.5u 10n 10n 990n 2u)
 Rclk clksrc clk 1k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
-Xcg clk en pair ph1 ph2 blank1 blank2 sample strobe vctrl 0 clockgen
+* pair phase as mppt_ctrl drives it: toggled 170 ns after every CLK fall
+Vphase phase_src 0 pulse(0 {vdd} 1.68u 10n 10n 1.99u 4u)
+Rphase phase_src phase 1k
+Xcg clk phase en ph1 ph2 blank1 blank2 sample strobe vctrl 0 clockgen
 * next-stage loads, estimate
-Cpair pair 0 10f
 Cblank1 blank1 0 30f
 Cblank2 blank2 0 30f
 Csample sample 0 30f
@@ -40,19 +42,20 @@ Cstrobe strobe 0 10f
 * pump at code 127
 Xpump vin vout vctrl vctrl vctrl vctrl vctrl vctrl vctrl ph1 ph2 vctrl 0 pump
 
-.tran 2n 30u
+* 2 ns steps resolve the top-plate overshoot of each transfer
+.tran 2n 30u 0 2n
 
 * peaks
 * The worst 1.8 V device voltages are the top switch to vout (top plate against its grounded gate in
 * phase 2), the top plate against ground at the well devices, the bottom switches' gates against a
 * bottom plate that undershoots at the start of phase 1, and the supplies themselves.
-.meas tran over0 max par('v(xpump.top0)-v(vctrl)') from=1u
-.meas tran over1 max par('v(xpump.top1)-v(vctrl)') from=1u
-.meas tran over2 max par('v(xpump.top2)-v(vctrl)') from=1u
-.meas tran over3 max par('v(xpump.top3)-v(vctrl)') from=1u
-.meas tran over4 max par('v(xpump.top4)-v(vctrl)') from=1u
-.meas tran over5 max par('v(xpump.top5)-v(vctrl)') from=1u
-.meas tran over6 max par('v(xpump.top6)-v(vctrl)') from=1u
+.meas tran over0 max par('v(xpump.top0)-v(vctrl)')
+.meas tran over1 max par('v(xpump.top1)-v(vctrl)')
+.meas tran over2 max par('v(xpump.top2)-v(vctrl)')
+.meas tran over3 max par('v(xpump.top3)-v(vctrl)')
+.meas tran over4 max par('v(xpump.top4)-v(vctrl)')
+.meas tran over5 max par('v(xpump.top5)-v(vctrl)')
+.meas tran over6 max par('v(xpump.top6)-v(vctrl)')
 .meas tran tg0 max par('v(xpump.top0)-v(xpump.gout0)')
 .meas tran ts0 max par('v(xpump.top0)')
 .meas tran gb0 max par('v(xpump.gnd0)-v(xpump.bot0)')

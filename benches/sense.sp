@@ -13,7 +13,8 @@ Vstore store 0 {vdd}
 Rstore store vout 1
 Cstore vout 0 1u
 XRrail vctrl vdda 0 sky130_fd_pr__res_high_po w=1 l=30
-XCrail vdda 0 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=368
+* The kit MOSFET subcircuit ignores mult=, so m= sets the count here.
+XCrail vdda 0 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=368
 
 * cell and input capacitor
 Xcell vin 0 pvcell iph={iph}
@@ -22,7 +23,10 @@ XCin vin 0 sky130_fd_pr__cap_mim_m3_1 w=1000 l=1000
 * clock
 Vclk clksrc 0 pulse(0 {vdd} 0 10n 10n 990n 2u)
 Rclk clksrc clk 1k
-Xclk clk vctrl pair ph1 ph2 blank1 blank2 sample strobe vctrl 0 clockgen
+* pair phase as mppt_ctrl drives it: toggled 170 ns after every CLK fall
+Vphase phase_src 0 pulse(0 {vdd} 1.18u 10n 10n 1.99u 4u)
+Rphase phase_src phase 1k
+Xclk clk phase vctrl ph1 ph2 blank1 blank2 sample strobe vctrl 0 clockgen
 
 * pump at a fixed code
 Vc0 c0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
@@ -55,7 +59,7 @@ Cdih dih 0 50f
 Cvinh vinh 0 50f
 
 .ic v(vin)={vmpp} v(vinf)={vmpp} v(vdda)={vdd-0.04} v(vout)={vdd}
-.tran 5n {tstop} {tstop-12u} 2n
+.tran 5n {tstop} {tstop-12u} 10n
 
 .control
 set num_threads=1

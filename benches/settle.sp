@@ -6,7 +6,7 @@ TILLER settle: tracking within 100 clocks from four codes below the ideal MPP co
 .param code_start = {floor(i_mpp/(1e6*4.72p*(vmpp - vdd/2)) + 0.5) - 4}
 .include lib/macro.inc
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.tran 20n 205u
+.tran 20n 205u 0 20n
 .control
 run
 set wr_singlescale

@@ -6,7 +6,8 @@ Loop gain of the inverting buffer and both differentiators
 * control supply and filtered analog rail
 Vdd vctrl 0 {vdd}
 XRrail vctrl vdda 0 sky130_fd_pr__res_high_po w=1 l=30
-XCrail vdda 0 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=368
+* The kit MOSFET subcircuit ignores mult=, so m= sets the count here.
+XCrail vdda 0 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=368
 
 * input node at V_MPP
 Vcell cell 0 {vmpp}

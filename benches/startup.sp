@@ -5,7 +5,7 @@ TILLER start-up: selector and bias from a storage ramp with the cell at V_OC
 .include $ROOT/benches/lib/conditions.inc
 .include $ROOT/benches/lib/pvcell.inc
 .param tcheck={(ramp_us+20)*1u}
-.param tend={(ramp_us+50)*1u}
+.param tend={(ramp_us+300)*1u}
 
 * cell and input capacitor at V_OC
 Xcell vin 0 pvcell iph={iph}
@@ -50,9 +50,9 @@ Cvcm vcm 0 2p
 
 * Long enough for the 100 us ramp, since .tran is read before the appended ramp_us. Every node
 * starts from zero (uic) except the preset C_IN.
-.tran 20n 155u uic
+.tran 20n 410u uic
 
-* bias at the check against its value 30 us later
+* bias 20 us after the ramp against its final value
 .meas tran ibuf1 find i(Vsbuf) at={tcheck}
 .meas tran ibuf2 find i(Vsbuf) at={tend}
 .meas tran idv1 find i(Vsdv) at={tcheck}

@@ -5,7 +5,7 @@ TILLER steady: pump efficiency and control current while tracking near the MPP c
 .param code_start = {floor(i_mpp/(1e6*4.72p*(vmpp - vdd/2)) + 0.5)}
 .include lib/macro.inc
 .save v(cell) v(vout) v(vctrl) i(vstore)
-.tran 20n 60u
+.tran 20n 60u 0 20n
 .control
 run
 set wr_singlescale

@@ -2,12 +2,12 @@ TILLER steer: code steps from V_IN 12% off V_MPP
 .param light_uw=20 side=1
 .param t_pd=1.2u
 * code whose ideal pump equilibrium holds V_IN 12% off V_MPP, clamped to the array
-.param v_start = {vmpp*(1 + 0.12*side)}
+.param v_start = {vmpp*(1+0.12*side)}
 .param i_start = {iph - 6.03p*(exp(v_start/0.0715) - 1)}
 .param code_start = {max(1, min(127, floor(i_start/(1e6*4.72p*(v_start - vdd/2)) + 0.5)))}
 .include lib/macro.inc
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.tran 20n 110u
+.tran 20n 104u 0 20n
 .control
 run
 set wr_singlescale

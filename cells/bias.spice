@@ -73,14 +73,17 @@ XRCM34 cm33 cm34 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRCM35 cm34 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * V_REF
-* The differentiator blanks dump charge into V_REF every cycle, so it comes from a diode (about
-* 360 kohm) rather than from a resistor tap. NMOS threshold spreads far less than LVT PMOS.
-XM7 vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 vref vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ VGS at 100 nA is V_REF, gm/ID 26, weak inversion
+* The differentiator blanks dump charge into V_REF every cycle, so it comes from a diode rather
+* than from a resistor tap. NMOS threshold spreads far less than LVT PMOS. The branch runs at
+* 1 uA so that the 40 pF decoupling charges within 20 us of PD release, which the wake-up needs.
+XM7 vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10  $ 1 uA
+XM6 vref vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ V_GS at 1 uA is V_REF, gm/ID 26, weak inversion
 
 * decoupling
-XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=28  $ accumulation, 40 pF
-XCcm vss vcm vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=12  $ 17 pF
+* The kit MOSFET subcircuit ignores mult=, so m= sets the count here.
+XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=28  $ 40 pF
+* V_CM only drives gates, so 1.4 pF is enough and it settles within 10 us of PD release
+XCcm vss vcm vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.4 pF
 
 * wire estimate
 Cw_ib_buf ib_buf vss 5f

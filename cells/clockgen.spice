@@ -1,24 +1,22 @@
-* Pump phases, blanks, sample and strobe from CLK, one pump cycle every two clocks
-.subckt clockgen clk en pair ph1 ph2 blank1 blank2 sample strobe vctrl vss
+* Pump phases, blanks, sample and strobe from CLK and the pair phase
+.subckt clockgen clk phase en ph1 ph2 blank1 blank2 sample strobe vctrl vss
 
-* pair state
-* pf toggles on every CLK falling edge and is high from 1 us to 3 us of the pair. Gating CLK with pf
-* instead of pair keeps the rising-edge gates free of a clock-to-Q race.
-* Simulate with a time step of 2 ns or less. With 5 ns steps (or gear integration) ngspice crosses
-* the clock edge in one step, the flip-flop keeps its state and the pump transfers on every clock.
-Xclkb clk vss vss vctrl vctrl clkb sky130_fd_sc_hd__inv_1
-Xpf clkb pfn vss vss vctrl vctrl pf pfn sky130_fd_sc_hd__dfxbp_1
-Xpair clk pfn vss vss vctrl vctrl pairq sky130_fd_sc_hd__dfxtp_1
+* pair phase
+* phase comes from mppt_ctrl, which toggles it about 170 ns after every CLK fall, so it is high
+* from 1.2 us to 3.2 us of the pair and steady across every CLK rise. An analog divide-by-two here raced through or
+* stalled whenever ngspice took steps of 10 ns or more, and kept every bench at 5 ns steps.
+Xphasen phase vss vss vctrl vctrl pfn sky130_fd_sc_hd__inv_1
 Xenb en vss vss vctrl vctrl enb sky130_fd_sc_hd__inv_1
 
 * transfer clock and strobe
 Xa clk pfn vss vss vctrl vctrl a sky130_fd_sc_hd__and2_1
 Xan a vss vss vctrl vctrl an sky130_fd_sc_hd__inv_1
-Xstrobe clk pf vss vss vctrl vctrl strobei sky130_fd_sc_hd__and2_1
+Xstrobe clk phase vss vss vctrl vctrl strobei sky130_fd_sc_hd__and2_1
 
 * delay of a by 100 ns
-* The delays are poly RC into a long-channel inverter, so they track R and C rather than the MOS corner,
-* and the slow edge at the inverter input draws little crowbar current (L = 1).
+* Each delay is a poly RC into an L = 1 inverter, so it tracks R and C more than the MOS corner, and
+* the slow edge draws little crowbar current. The kit model puts half of the poly capacitance
+* (about 18 fF per mm of resistor) on each end, which is why the MIM capacitors are small.
 Xr100 a r100 vss sky130_fd_pr__res_high_po w=0.35 l=2150
 Xc100 r100 vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XMp100 x100 r100 vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,9 +49,9 @@ Xsample an q vss vss vctrl vctrl samplei sky130_fd_sc_hd__nor2_1
 Xph2 a q2 en vss vss vctrl vctrl ph2i sky130_fd_sc_hd__and3_1
 Xph1 a n30 enb vss vss vctrl vctrl ph1i sky130_fd_sc_hd__nor3_1
 Xblank1 q d200 enb vss vss vctrl vctrl blank1i sky130_fd_sc_hd__or3_1
-Xblank2 q pf enb vss vss vctrl vctrl blank2i sky130_fd_sc_hd__or3_1
+* phase arrives about 170 ns after the CLK fall, before d200 ends, and D_I is released when it falls
+Xblank2 q d200 phase enb vss vss vctrl vctrl blank2i sky130_fd_sc_hd__or4_1
 
-Xbpair pairq vss vss vctrl vctrl pair sky130_fd_sc_hd__buf_2
 Xbph1 ph1i vss vss vctrl vctrl ph1 sky130_fd_sc_hd__buf_2
 Xbph2 ph2i vss vss vctrl vctrl ph2 sky130_fd_sc_hd__buf_2
 Xbblank1 blank1i vss vss vctrl vctrl blank1 sky130_fd_sc_hd__buf_2
@@ -64,7 +62,7 @@ Xbstrobe strobei vss vss vctrl vctrl strobe sky130_fd_sc_hd__buf_2
 * port wiring, estimate
 Cwclk clk vss 5f
 Cwen en vss 5f
-Cwpair pair vss 10f
+Cwphase phase vss 10f
 Cwph1 ph1 vss 20f
 Cwph2 ph2 vss 20f
 Cwblank1 blank1 vss 10f

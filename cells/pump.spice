@@ -4,9 +4,9 @@
 * segment 0, 1 unit
 * Sizes per unit at slow_cold: top to vin 0.8 um LVT (14.6 kohm at V_SG = 1.0 V), bottom to
 * ground 0.4 um (5 kohm), bottom to vin 0.6 um LVT (19.5 kohm), top to vout 1.2 um (3.1 kohm),
-* so R_on*C is 93 ns in phase 1 and 107 ns in phase 2 per switch pair. The top switch to vout is
-* a quarter of the phase-2 resistance, which keeps the top plate within about 0.2 V of vout
-* while the bottom plate lifts.
+* so R_on*C is 93 ns in phase 1 and 107 ns in phase 2 for each switch pair.
+* The top switch to vout carries only a seventh of the phase-2 resistance, which keeps the top
+* plate within 0.2 V of vout while the bottom plate lifts, even on a restart from V_OC.
 XCf0_0 top0 bot0 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
 * bottom plate to substrate, estimate of 3% (the kit MIM model has none)
 Cbot0 bot0 vss 0.1416p

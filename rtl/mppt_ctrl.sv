@@ -1,8 +1,9 @@
 // MPPT code search for the TILLER charge pump.
-// The latched comparator decision is taken once a pump cycle, at the CLK falling edge inside the
-// first clock of a pair, and four decisions make one vote: three or four "above" step the
-// flying-capacitor code up, none or one step it down, two hold it. The code moves only at the
-// rising edge that starts a pair, just before the transfer, and it saturates at 1 and 127.
+// One pump cycle is two clocks, marked by the phase output that the clock generator decodes.
+// The latched comparator decision is taken once a pump cycle, at the CLK falling edge in the
+// middle of phase 1, and four decisions make one vote: three or four "above" step the
+// flying-capacitor code up, none or one step it down, two hold it. The code moves at the next
+// rising edge, which starts a pair just before the transfer, and it saturates at 1 and 127.
 // Power-down holds the code; on release the pump restarts after 4 clocks and decisions count
 // from 16 clocks on.
 
@@ -19,8 +20,8 @@ module mppt_ctrl #(
     input  logic       load,
     input  logic [6:0] code_in,
     input  logic       above,
-    input  logic       pair,
     output logic [6:0] code,
+    output logic       phase,
     output logic       pump_en,
     output logic       valid,
     output logic       decision,
@@ -59,20 +60,21 @@ module mppt_ctrl #(
     assign pump_en = !pd_sync && wake_count >= 5'(PUMP_DELAY);
     assign valid = !pd_sync && wake_count == 5'(VALID_DELAY);
 
-    // Pair phase and decision, taken at the falling edge so that neither races the rising edge
-    // that toggles the pair state in the clock generator.
-    logic pair_seen, decision_new;
+    // Pair phase, toggled at every CLK fall: high from 1 us to 3 us of the pair, so that the
+    // clock generator gates CLK rises with a steady level. The decision is read at the fall
+    // that ends a high phase, in the middle of pump phase 1 and 1 us after the strobe.
+    logic decision_new;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pair_seen <= 1'b0;
+            phase <= 1'b0;
             decision <= 1'b0;
             decision_new <= 1'b0;
             taken <= 1'b0;
         end else begin
-            pair_seen <= pair;
+            phase <= !phase;
             decision_new <= 1'b0;
-            if (pair && valid) begin
+            if (phase && valid) begin
                 decision <= above;
                 decision_new <= 1'b1;
                 taken <= !taken;
@@ -80,50 +82,37 @@ module mppt_ctrl #(
         end
     end
 
-    // vote of four decisions
-    logic [2:0] votes, above_votes;
-    logic       pending_up, pending_down;
+    // vote of four decisions, applied at the rising edge that starts the next pair
+    logic [2:0] votes, above_votes, total;
+
+    assign total = above_votes + 3'(decision);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             votes <= '0;
             above_votes <= '0;
-            pending_up <= 1'b0;
-            pending_down <= 1'b0;
             code <= 7'(RESET_CODE);
         end else if (load) begin
             votes <= '0;
             above_votes <= '0;
-            pending_up <= 1'b0;
-            pending_down <= 1'b0;
             code <= (code_in == 7'd0) ? CODE_MIN : code_in;
         end else if (!valid) begin
             votes <= '0;
             above_votes <= '0;
-            pending_up <= 1'b0;
-            pending_down <= 1'b0;
         end else begin
             // one rising edge falls between two falling edges, so each decision counts once
             if (decision_new) begin
                 if (votes == 3'd3) begin
                     votes <= '0;
                     above_votes <= '0;
-                    pending_up <= (above_votes + 3'(decision)) >= 3'd3;
-                    pending_down <= (above_votes + 3'(decision)) <= 3'd1;
+                    if (total >= 3'd3 && code != CODE_MAX) begin
+                        code <= code + 7'd1;
+                    end else if (total <= 3'd1 && code != CODE_MIN) begin
+                        code <= code - 7'd1;
+                    end
                 end else begin
                     votes <= votes + 3'd1;
-                    above_votes <= above_votes + 3'(decision);
-                end
-            end
-
-            // apply at the rising edge that starts a pair
-            if (!pair_seen && (pending_up || pending_down)) begin
-                pending_up <= 1'b0;
-                pending_down <= 1'b0;
-                if (pending_up && code != CODE_MAX) begin
-                    code <= code + 7'd1;
-                end else if (pending_down && code != CODE_MIN) begin
-                    code <= code - 7'd1;
+                    above_votes <= total;
                 end
             end
         end

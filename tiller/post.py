@@ -120,16 +120,16 @@ def wake():
     show("vin_off_pct", measure.error_pct(v_at, v_mpp))
 
 
-def decisions(time, pair, above, vdd):
-    """(capture times, decisions) as mppt_ctrl takes them: at the CLK fall 1 us after pair rises."""
-    captures = measure.crossings(time, pair, 0.5 * vdd, "rise") + CLOCK_S / 2
-    captures = captures[captures < time[-1]]
+def decisions(time, phase, above, vdd):
+    """(capture times, decisions) as mppt_ctrl takes them: at the CLK fall that ends a high phase.
+    The decision is read just before that fall, since phase itself arrives a few ns after it."""
+    captures = measure.crossings(time, phase, 0.5 * vdd, "fall") - 20e-9
     return captures, np.interp(captures, time, above) > 0.5 * vdd
 
 
 def code_sweep(data, vdd, steps, step_s, settle_s):
     """(cycle-mean V_IN, share of "above") for each code step, after it has settled."""
-    captures, above = decisions(data["time"], data["pair"], data["above"], vdd)
+    captures, above = decisions(data["time"], data["phase"], data["above"], vdd)
     v_in, share = [], []
     for step in range(steps):
         start, stop = step * step_s + settle_s, (step + 1) * step_s
@@ -142,17 +142,33 @@ def code_sweep(data, vdd, steps, step_s, settle_s):
     return np.array(v_in), np.array(share)
 
 
-def thresh():
-    data = measure.read_wrdata(folder() / "thresh.dat", ["vcell", "above", "pair"])
-    vdd = parameter("vdd")
+STEPS, STEP_S, SETTLE_S = 4, 32e-6, 20e-6
+
+
+def swept_threshold(data, label=""):
+    """Threshold of one macro in a code sweep, as V_IN, with its points printed as comments."""
     v_mpp, _ = pv.mpp(pv.photocurrent(parameter("light_uw")))
-    v_in, share = code_sweep(data, vdd, 5, 40e-6, 20e-6)
+    v_in, share = code_sweep(data, parameter("vdd"), STEPS, STEP_S, SETTLE_S)
     for volts, part in zip(v_in, share):
-        print(f"* V_IN {volts:.4f} V ({measure.error_pct(volts, v_mpp):+.2f}%), above in {part:.2f} of decisions")
-    show("error_pct", measure.error_pct(measure.threshold(v_in, share), v_mpp))
+        print(f"* {label}V_IN {volts:.4f} V ({measure.error_pct(volts, v_mpp):+.2f}%), above in {part:.2f} of decisions")
+    return measure.threshold(v_in, share), v_mpp
 
 
-BENCHES = {"sense": sense, "steer": steer, "settle": settle, "wake": wake, "thresh": thresh}
+def thresh():
+    data = measure.read_wrdata(folder() / "thresh.dat", ["vcell", "above", "phase"])
+    volts, v_mpp = swept_threshold(data)
+    show("error_pct", measure.error_pct(volts, v_mpp))
+
+
+def ripple():
+    names = ["vcell", "above", "phase"]
+    data = measure.read_wrdata(folder() / "ripple.dat", names + [f"{name}_ripple" for name in names])
+    clean, v_mpp = swept_threshold(data, "clean: ")
+    rippled, _ = swept_threshold({"time": data["time"]} | {name: data[f"{name}_ripple"] for name in names}, "ripple: ")
+    show("shift_pct", abs(100.0 * (rippled - clean) / v_mpp))
+
+
+BENCHES = {"sense": sense, "steer": steer, "settle": settle, "wake": wake, "thresh": thresh, "ripple": ripple}
 
 
 def main(argv=None):

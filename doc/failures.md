@@ -1,0 +1,139 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from the
+bench or scratch run named in the entry, at typical unless a corner is given.
+
+## Bias
+
+- **The slow corner stopped with "Pclm not positive".** A pfet_01v8 of L = 20 um is outside the
+  model's range at ss. We keep L at 10 um or less.
+- **V_REF spread from 0.23 to 0.53 V over the corners.** It came from an LVT PMOS diode, whose
+  threshold spreads widely. An NMOS diode fed with 100 nA gives 0.36 to 0.46 V.
+- **The start-up pull-up drew about 100 nA while the reference ran.** The long PMOS stack was
+  never turned off. Its gate now follows the NMOS gate line, which leaves about 1 nA.
+- **The supply current read about 1 uA high right after PD release.** This was an artefact of
+  trapezoidal integration on the start-up edge. With `method=gear` the same run gives 397 nA.
+
+## OTA and differentiators
+
+- **Loop phase margin of 31 and 13 degrees in the differentiators.** A 0.12 pF feedback
+  capacitor put the feedback zero at the loop crossover. A larger C_FB moved the zero below it.
+- **39 mV of D_V output offset at fast_hot.** The second stage had L = 0.5 um against L = 4 um in
+  the mirror, so their thresholds differed. Matching the second stage to the mirror (W = 4,
+  L = 2) left 3.4 mV.
+- **The stability bench printed a phase margin of exactly 180 degrees.** A probe node named `pi`
+  shadowed the constant inside the control block. The probe nodes were renamed.
+- **The buffer rang although the stability bench gave it 69 degrees.** Its second pole (about
+  20 uS into 1.3 pF) sat near the crossover, and a transient showed a damping ratio of about 0.35
+  with 4 dB of closed-loop peaking. The loop-gain bench breaks the loop at a point that hides part
+  of that pole. This is open: the transient is the figure to trust until the bench is mended.
+
+## Sensing chain: three attempts at D_I
+
+The sense rows compare D_V and D_I at the sample instant with tau_D1 dV_IN/dt and
+tau_D1 tau_D2 d2V_IN/dt2 from the same run's V_IN. D_V meets its 5% at typical. D_I does not come
+near its 35% in any of three attempts, so the rows stay open and the sensing scheme has to change.
+
+1. **First cut (sense bench, typical).** D_V read -10 mV against +51 mV at 20 uW, and D_I sat
+   300 to 400 mV off. The blank switch shorted the summing node to V_REF with C_S still attached,
+   so C_S dumped its charge into V_REF every cycle. The OTA hold left stage 1 open-loop through
+   the blank, so it ran to a rail and kicked the held node at release. Kit decoupling written
+   with `mult=` was a single unit, so V_REF had 1.4 pF instead of 40 pF (see below).
+2. **Second cut (sense bench, typical).** C_S and R_F are now parked at V_REF during the blank,
+   the OTA hold was dropped, the loop stays closed, and D_V's release moved to 1.85 us because
+   V_IN is still moving from the phase-1 charge sharing at 1.2 us. D_V then met its row
+   (-1.9% at 20 uW, +1.6% at 100 uW), but D_I read -44.6 mV against +3.0 mV at 20 uW and -184 mV
+   against +69 mV at 100 uW. At the other corners D_V was 14% off.
+3. **Third attempt (chain replay decks with a recorded V_IN, typical).** A faster buffer, a
+   monotonic buffer settle and a shorter R_F C_FB halved the D_I error (-19 mV at 20 uW, -89 mV at
+   100 uW) and cost the D_V loop its phase margin (40 degrees).
+
+The cause is the same in all three. D_V holds its output through the transfer and must then
+settle a real step of the cell current (about 2.5% at 20 uW, 10% at 100 uW). D_I differentiates
+D_V again with tau_D2 = 10 us, so the slope that D_V still has when D_I is released 1.15 us later
+reaches D_I multiplied by 10 us. With about 2 MHz of OTA bandwidth in the circuit the best D_V
+time constant is about 0.6 us, which leaves roughly twice the allowed D_I error at 20 uW even for
+an ideal loop (linear estimate, not a run). Passing would take a time constant near 0.3 us,
+released by 1.6 us, or about 2.5 uA in the D_V OTA. The parked R_F also pushes 10 to 40 nA into
+V_REF during the blank, which moves D_I by about 2.5 mV at 20 uW.
+
+The scheme changes next. We choose a longer phase 1, so that D_V has settled before D_I is
+released. It keeps every block of the specification, and it costs pump throughput, which the
+100 uW end has to win back with more charge per cycle (the same limit as review case 16). It is
+not built yet, and the sense rows stay listed.
+
+## Divider and comparator
+
+- **Standard PMOS would not turn on.** A pfet_01v8 needs about 0.9 V of V_SG at 10 to 30 nA, more
+  than a 1.35 V rail leaves. Every analog PMOS is a pfet_01v8_lvt.
+- **+3.4 mV of V-I converter error at a 2 mV input.** The finite-gain errors of the two end loops
+  added. Each loop amplifier now takes a copy of its own converter current as its tail, and the
+  error fell to 0.22 mV at 5 mV.
+- **Mirror ratios off by 45% and drifting with current.** Ratios were set by different widths in
+  weak inversion. They are now made from one unit device.
+- **The first translinear core missed its transfer by 43% (divider bench).** It was an NMOS
+  source-coupled loop whose devices sat at drain voltages from 0.2 to 1 V, so drain-induced
+  barrier lowering broke the translinear product. The fix is recorded with the divider's second
+  cut below.
+- **The comparator hung metastable for microseconds.** Its bench ran with the default time step,
+  which skipped over the regeneration. The bench now limits the step.
+- **Comparator decisions came out wrong at the default tolerance.** With reltol = 1e-3 the solver
+  error on the 1.5 V internal swings is as large as a 1 mV input. The comparator bench runs at
+  reltol = 1e-4. Two real faults turned up on the way: the latch loaded o1 and o2 unequally
+  depending on its state (two inverters now stand in front of it), and the resets overlapped the
+  tail at the falling clock edge (the resets now come from a delayed clock).
+- **The StrongARM kicked the divider outputs by several hundred mV (rcc_core threshold run).** The
+  divider outputs are megohm nodes, and the input pair's source swings by about 1 V at every
+  strobe. With 0.5 pF added on each output the kick was smaller but had not decayed by the next
+  strobe. A preamp on the analog rail now takes the kick on its own loads, biased from the
+  divider's 100 nA diode. Its first loads were standard NMOS diodes at 0.62 V, which left the
+  PMOS input pair with no drain-source voltage and inverted the decision. Wide LVT diodes at
+  0.3 V fixed that.
+- **Divider V oscillated at about 140 kHz with constant inputs (rcc_core threshold run).** Its
+  translinear core had -10 to -17 degrees of margin: the x and z gates sat below the follower
+  crossover with 32 fF on b and c. 288 fF on b and c and 200 fF on y give 65 to 79 degrees at all
+  corners.
+- **Divider I's numerator converter oscillated with held inputs.** Both resistor ends were driven
+  by current sources, so the common mode saw only capacitance and the two loops formed an
+  undamped double integrator. Drain-to-gate MIM capacitors on each pass device damp it.
+- **Divider V's denominator loop had 3 degrees of margin.** The 12 Mohm resistor's end
+  capacitance put a pole near 44 kHz. The same drain-to-gate capacitor fixed it.
+- **The dividers settle in 10 to 20 us, not 1.5 us, and do not start cleanly from zero.** Their
+  loop crossovers are 15 to 100 kHz at nA currents. This is open. The sampled inputs change little
+  from cycle to cycle while tracking, so the loop still sees the right ratios, but the wake rows
+  suffer.
+
+## Kit and simulator
+
+- **Capacitors and MOS devices written with `mult=` were a single unit.** The kit's device
+  subcircuits use `mult` only in the mismatch term. `m=` multiplies, and every array now uses it.
+  C_IN, the rail capacitor and the bias decoupling were all wrong before.
+- **Width ratios were off by up to 60%.** The kit's parameter bins change at W = 7 um and at L = 4
+  and 8 um. Ratioed devices now stay in one bin, with a unit of 8 um at L = 6 um.
+- **BSIM4 stopped at ss with "Pclm not positive"** for W = 0.42 um, L = 20 um. Lengths stay at
+  12 um or less.
+- **The clock generator's divide-by-two skipped or doubled toggles at time steps above 5 ns.**
+  ngspice crossed the clock edge in one step, so the toggle loop raced through. A latch pair with
+  an RC non-overlap works at 2 and 5 ns steps, and every bench that contains the clock generator
+  limits the step to 5 ns (2 ns in the sense bench). This makes the whole-circuit runs slow.
+- **The co-simulated controller stopped runs with "time reversal in Icarus Shim VPI".** The
+  decision was read at the CLK fall that ends phase 2, where the pump switches. ngspice backed up
+  over the Icarus event and Icarus cannot back up. The decision is now read at the CLK fall in the
+  middle of phase 1.
+- **A measure in a deck did not see a row's parameter.** signoff reads `{0.12*side}` but not
+  `{1 + 0.12*side}` as using `side`, because the expression holds spaces. Expressions that use a
+  row's parameter are written without spaces.
+
+## Pump, clock generator and selector
+
+- **RC delays came out 2.5 to 3.5 times too long.** An L = 4 um detector slewed slowly, and
+  res_high_po puts about 18 fF per mm of poly capacitance on its ends. An L = 1 um detector and
+  MIMs resized for the poly capacitance fixed it.
+- **V_CTRL fell to 0 V during a 1 us ramp at slow_cold (startup bench).** The pass-gate inverter,
+  powered from V_OUT, opened V_CTRL onto the empty storage, and the nA-biased comparator's
+  reference lagged and flipped the decision back. The inverter now runs from the switched well and
+  a keeper PMOS holds the pass gate.
+- **The startup bench's operating point was singular at slow_cold** with the storage at 0 V. It
+  starts from `uic`.
+- **The pump bench missed the worst top-plate excursion.** Its measure started at 1 us, after the
+  restart transfer. Measured from 0, typical top_over_mv rose from 103 to 147 mV.
