@@ -4,7 +4,7 @@ Sensing chain on the bench cell with the pump at a fixed code
 .include lib/conditions.inc
 .include lib/pvcell.inc
 .param code = {31*(light_uw==20) + 58*(light_uw==50) + 85*(light_uw==100)}
-.param cycles=36
+.param cycles=24
 .param tstop={cycles*4u}
 
 * supplies and storage
@@ -59,7 +59,7 @@ Cdih dih 0 50f
 Cvinh vinh 0 50f
 
 .ic v(vin)={vmpp} v(vinf)={vmpp} v(vdda)={vdd-0.04} v(vout)={vdd}
-.tran 5n {tstop} {tstop-12u} 10n
+.tran 5n {tstop} {tstop-12u} 20n
 
 .control
 set num_threads=1

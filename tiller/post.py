@@ -142,7 +142,7 @@ def code_sweep(data, vdd, steps, step_s, settle_s):
     return np.array(v_in), np.array(share)
 
 
-STEPS, STEP_S, SETTLE_S = 4, 32e-6, 20e-6
+STEPS, STEP_S, SETTLE_S = 4, 24e-6, 12e-6
 
 
 def swept_threshold(data, label=""):

@@ -114,12 +114,21 @@ not built yet, and the sense rows stay listed.
   12 um or less.
 - **The clock generator's divide-by-two skipped or doubled toggles at time steps above 5 ns.**
   ngspice crossed the clock edge in one step, so the toggle loop raced through. A latch pair with
-  an RC non-overlap works at 2 and 5 ns steps, and every bench that contains the clock generator
-  limits the step to 5 ns (2 ns in the sense bench). This makes the whole-circuit runs slow.
-- **The co-simulated controller stopped runs with "time reversal in Icarus Shim VPI".** The
-  decision was read at the CLK fall that ends phase 2, where the pump switches. ngspice backed up
-  over the Icarus event and Icarus cannot back up. The decision is now read at the CLK fall in the
-  middle of phase 1.
+  an RC non-overlap worked at 2 and 5 ns steps only, which made a 110 us whole-circuit run take
+  15 CPU minutes. The pair phase now comes from mppt_ctrl, which counts clocks anyway, and the
+  clock generator only decodes it. A scratch run of the clock generator with the phase from a
+  source kept every edge within 15 ns of its place at 10, 20 and 50 ns steps at all three corners,
+  and the benches now run at 20 ns steps.
+- **The co-simulated controller voided runs with "time reversal in Icarus Shim VPI".** ngspice
+  advanced Icarus on a CLK edge, then took back the analog step around it, which Icarus cannot
+  follow. Moving the decision read to the middle of phase 1 did not help, and neither did a zero
+  or a 10 ns output delay of d_cosim. Clocking mppt_ctrl from CLK delayed by about 170 ns (a poly
+  RC in the top level) cut a 60 us wake run from 12 reversals to 2. The remaining ones still void
+  the run under signoff, and this is open.
+- **mppt_ctrl's falling-edge registers stayed unknown in co-simulation.** The bench released
+  RST_N at 0.5 us, before the first CLK edge, and the asynchronous reset never saw an edge of its
+  own, so phase started as X and never toggled. The benches now hold RST_N low across the first
+  CLK rise and fall. A reset test that fails on any unknown output is still to be written.
 - **A measure in a deck did not see a row's parameter.** signoff reads `{0.12*side}` but not
   `{1 + 0.12*side}` as using `side`, because the expression holds spaces. Expressions that use a
   row's parameter are written without spaces.
