@@ -53,7 +53,7 @@ part is listed in ``signoff/pending``.
        and couples into V_IN through C_F in phase 2. A 2% shift allows only 3.7 mV at D_I.
      - The analog blocks run from an RC-filtered rail. Sensing happens in phase 1 only, where
        C_F hangs to ground.
-     - ripple_shift (not built yet)
+     - ripple bench, ripple_shift (not met yet)
    * - 6
      - serious
      - Four codes off at 100 uW the cell already gives 99% of P_MPP, so a frozen loop passes the
@@ -71,14 +71,16 @@ part is listed in ``signoff/pending``.
      - serious
      - A light ramp at a fixed code reaches only -3.3% at code 16, and ramp drift biases every
        decision.
-     - Superseded by case 13: the light is held and the code is stepped.
+     - Superseded by case 13: the light is held and the code is stepped through four codes
+       that bracket V_MPP by +-6%.
      - thresh bench, ``tests/test_measure.py``
    * - 9
      - serious
      - The D_I OTA offset (about 2 mV sigma) against a 13 mV signal gives -2.2% at 20 uW, and
        tau_D falls 24% at the low R/C corner.
-     - Input pairs of 70 um2 or more. D_I must stay at 4 mV or more at 20 uW at every corner.
-     - threshold_mismatch (not met yet), sense bench at fast_hot
+     - Input pairs of 80 um2 (LVT, 40 um2 a side). D_I must stay at 4 mV or more at 20 uW at
+       every corner.
+     - threshold_mismatch and the sense rows (not met yet)
    * - 10
      - minor
      - At fast_hot with ripple a top plate 0.3 V above V_CTRL reaches 1.95 V, and a restart from
@@ -110,8 +112,11 @@ part is listed in ``signoff/pending``.
      - serious
      - Divider I converts V_DI and V_REF separately and subtracts 0.4 V with a mirror, so a 1%
        mirror error is 80% of the 5 mV signal at 20 uW.
-     - Filled in with the divider design.
-     - divider bench, threshold_mismatch
+     - Each V-I converter holds both ends of its poly resistor at the input and at its own
+       reference pin, so the resistor carries only the difference and no pedestal is subtracted.
+       At 5 mV the converter reads within about 0.25 mV (scratch run, typical). The mismatch
+       figure is not met yet.
+     - divider bench, threshold_mismatch (not met yet)
    * - 15
      - serious
      - Differentiated OTA noise at D_I is about 4 mV rms at 20 uW against a 5 mV signal, and

@@ -190,3 +190,12 @@ def test_read_wrdata(tmp_path):
     path.write_text("0 1 garbled\n1 2 3\n")
     with pytest.raises(MeasurementError):
         measure.read_wrdata(path, ["a"])
+
+
+def test_started_needs_half_of_the_settled_level():
+    time = np.linspace(0, 60e-6, 6001)
+    output = np.where(time < 40e-6, 0.0, 20e-3)
+    assert measure.started(time, output, 42e-6, 52e-6) == 1
+    assert measure.started(time, output, 38e-6, 52e-6) == 0
+    # a dead output never counts, wherever it is read
+    assert measure.started(time, np.zeros_like(time), 42e-6, 52e-6) == 0

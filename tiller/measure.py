@@ -123,6 +123,15 @@ def wake(time, pd, taken, decision, vdd):
     return float(first - release), int(decision[after] > 0.5 * vdd)
 
 
+def started(time, signal, at, settled_from, floor=2e-3):
+    """1 when `signal` at `at` has reached half of its mean from `settled_from` to the end of the
+    run, and that mean is above `floor` (a dead divider output sits at 0 V), else 0."""
+    settled = window_mean(time, signal, settled_from, time[-1])
+    if settled <= floor:
+        return 0
+    return int(float(np.interp(at, time, signal)) >= 0.5 * settled)
+
+
 def derivatives(time, signal, at, span, order=3):
     """First and second time derivatives at `at` of a polynomial fitted over [at - span, at]."""
     inside = (time >= at - span) & (time <= at)

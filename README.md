@@ -20,8 +20,14 @@ controller (`rtl/mppt_ctrl.sv`) moves the flying-capacitor code.
           [clockgen]   [bias: I_BIAS, V_REF, V_CM]   [mppt_ctrl]
 ```
 
-The design is explained in `doc/design.md`, the faults found in the plan and their fixes in
-`doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+The design is explained in `doc/design.md` and summarised for users in `doc/datasheet.md`. The
+faults found in the plan and their fixes are in `doc/design_review.rst`, the failures met on the
+way in `doc/failures.md`, and the CPU time of every bench in `doc/ci-time.md`.
+
+This is the first whole circuit. Every block exists at transistor level on the kit's devices, and
+the whole circuit runs with the controller co-simulated in Icarus, but the sensing chain does not
+yet deliver dI/dt (D_I), so the loop does not find the MPP at 20 uW, and no row of the main
+function is met yet.
 
 ## Results
 
@@ -40,6 +46,12 @@ that is not met or not built yet, with its reason.
 | `make track` | the whole circuit tracking at typical (settle bench, 100 uW): prints P_IN/P_MPP and the final code |
 | `make test` | the tests of the measurement code (pytest) |
 | `make signoff` | every bench at every corner, judged by `signoff run` |
-| `bash .ci/run` | what CI runs: builds, signs off each configuration, runs the tests, prints `signoff/pending` |
+| `bash .ci/run` | what CI runs: builds, signs off each configuration, prints the co-simulation stand-in, runs the tests, prints `signoff/pending` |
+
+signoff voids every whole-circuit run, because the Icarus shim of d_cosim prints "Error: time
+reversal" when ngspice takes back an analog step after it has advanced Icarus (by 0.4 to 0.8 ns
+here). `python -m tiller.cosim` stands in: it reads the same run folders, refuses a run with any
+other error or a reversal of 1 ns or more, and prints the figures that the post scripts compute.
+Those figures are not signed off.
 
 `make tables` regenerates the gm/ID, switch and gate-delay tables in `doc/tables/` from ngspice.
