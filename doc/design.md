@@ -10,6 +10,9 @@ every two clocks. For the other 3 us the cell charges C_IN and the flying capaci
 up while the cell current falls, and all of that current flows into capacitance:
 I_IN = C_TOT dV_IN/dt. The chain therefore senses the current without a resistor in the power path.
 
+The signal levels below are the plan's linear-model values for D_V and D_I, and the divider
+outputs follow from the gains that the divider bench measured at typical (0.417 and 0.205).
+
 | stage | output | at the MPP, 20 uW / 100 uW |
 |---|---|---|
 | inverting buffer | 2 V_CM - V_IN | |
@@ -30,6 +33,9 @@ One pump cycle is two clocks (4 us). t = 0 is the CLK rise that starts a pair. m
 CLK delayed by about 170 ns (`clk_ctrl`) and toggles `phase` at each of its falling edges, so
 phase is high from 1.2 to 3.2 us and steady across every CLK rise. The clock generator decodes
 everything else from CLK and phase with kit gates and poly-RC delays.
+
+The edge times are from a scratch run of the clock generator at typical with the phase from a
+source, at 10 to 50 ns steps.
 
 | signal | high (us, typical) | what it does |
 |---|---|---|
@@ -59,8 +65,10 @@ The code moves at the next rise of clk_ctrl, before phase 2 starts.
 | selector | V_OUT pass PMOS driven by a small comparator, cross-coupled pair for start-up, well switching | about 0.1 uA |
 | tiller | the top level: pad resistance, 2 nF C_IN (m3_1 and m3_2 stacked), the 10 kohm and 500 pF analog rail filter, the V_IN filter, the controller clock delay | |
 
-The per-block currents come from the designers' bench and scratch runs at typical; the whole-
-circuit control current is the `steady` bench's figure.
+The per-block currents come from scratch runs of each block at typical (bias and OTA in an
+operating-point and AC deck, divider and comparator in the rcc_core threshold deck and the
+comparator bench, clock generator and pump from the pump designer's scratch decks). The
+whole-circuit control current is not measured yet.
 
 ## What is not working yet
 
