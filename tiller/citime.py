@@ -25,7 +25,6 @@ def runs(root):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     root = Path(argv[0] if argv else "build/signoff/tiller")
-    report = json.loads((root / "report.json").read_text())
     found = runs(root)
     if not found:
         sys.exit(f"no run folders under {root / 'spec'}")
@@ -35,10 +34,13 @@ def main(argv=None):
         total += sum(seconds)
         lines.append(f"| {bench} | {len(seconds)} | {sum(seconds) / 60:.1f} | {max(seconds) / 60:.1f} |")
     lines.append(f"| all | {sum(map(len, found.values()))} | {total / 60:.1f} | |")
-    checks = report.get("checks", {})
-    wall = sum(check.get("seconds", 0) for check in checks.values()) if isinstance(checks, dict) else 0
-    lines.append("")
-    lines.append(f"Wall time of the checks in that run: {wall / 60:.1f} minutes.")
+    report = root / "report.json"
+    if report.is_file():
+        checks = json.loads(report.read_text()).get("checks", {})
+        wall = sum(check.get("seconds", 0) for check in checks.values()) if isinstance(checks, dict) else 0
+        lines += ["", f"Wall time of the checks in that run: {wall / 60:.1f} minutes."]
+    else:
+        lines += ["", "The run had no report.json yet, so it had not finished: the table holds the runs done so far."]
     print("\n".join(lines))
 
 
