@@ -27,6 +27,7 @@ above the 200-minute ceiling, so the plan must be cut. The cuts we propose, in o
   20 uW, so the better cut is fewer code steps once the threshold is known to lie within +-4%.
 - ripple: each run simulates two macros (clean and rippled). Running the clean macro once per
   corner, shared with thresh, would halve it, but signoff shares no results between benches.
-- steer and settle: the 20 ns step limit costs about a factor of two against 50 ns, which failed
-  with "timestep too small" in the pump drivers. Making the drivers converge at 50 ns is the
-  cheapest gain for every whole-circuit bench.
+- steer and settle: every whole-circuit bench runs at a 20 ns step limit, the largest that ran
+  here without "timestep too small" in the pump drivers (50 ns stopped a steer run at 25 us).
+  Making the drivers converge at larger steps would shorten all of them; by how much was not
+  measured.
