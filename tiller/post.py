@@ -109,11 +109,11 @@ def wake():
     seconds, decision = measure.wake(data["time"], data["pd"], data["taken"], data["decision"], vdd)
     release = measure.crossings(data["time"], data["pd"], 0.5 * vdd, "fall")[0]
     v_mpp, _ = pv.mpp(pv.photocurrent(parameter("light_uw")))
-    v_at = measure.window_mean(data["time"], data["vcell"], release + seconds - 4e-6, release + seconds)
-    print(f"* V_IN {measure.error_pct(v_at, v_mpp):+.1f}% of V_MPP over the cycle before the first decision, decision {decision}")
-    # a divider has started when it has reached half of where it sits over the last two cycles
     first = release + seconds
-    settled_from = data["time"][-1] - 2 * VOTE_S / 4
+    v_at = measure.window_mean(data["time"], data["vcell"], first - 2 * CLOCK_S, first)
+    print(f"* V_IN {measure.error_pct(v_at, v_mpp):+.1f}% of V_MPP over the cycle before the first decision, decision {decision}")
+    # a divider has started when it has reached half of where it sits over the last two pump cycles
+    settled_from = data["time"][-1] - 4 * CLOCK_S
     show("wake_us", seconds * 1e6)
     show("first_right", int(decision == (side > 0)))
     show("divider_v_up", measure.started(data["time"], data["divider_v"], first, settled_from))
