@@ -25,10 +25,9 @@ test: venv
 signoff: all venv
 	$(SIGNOFF) run $(CONFIG)
 
-# whole circuit tracking at typical: P_IN/P_MPP and the code, read by the co-simulation stand-in
+# whole circuit tracking at typical: P_IN/P_MPP and the final code
 track: all venv
-	-$(SIGNOFF) sim $(CONFIG) settle --corner typical
-	$(PYTHON) -m tiller.cosim build/signoff/tiller.sim.settle
+	$(SIGNOFF) sim $(CONFIG) settle --corner typical | grep -E 'track_pct|final_code|code every'
 
 tables: venv
 	$(PYTHON) -m tiller.tables

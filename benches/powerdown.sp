@@ -8,4 +8,7 @@ TILLER powerdown: current from the storage with PD held high
 .tran 20n 40u 0 20n
 .meas tran storage_a avg i(vstore) from=20u to=40u
 .meas tran current_na param='-storage_a*1e9'
+.control
+set num_threads=1
+.endc
 .end

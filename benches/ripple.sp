@@ -103,6 +103,7 @@ Xabove_r above_r 0 0 vctrl_r vctrl_r above_b_r sky130_fd_sc_hd__buf_1
 .save v(cell) v(above) v(phase) v(cell_r) v(above_r) v(phase_r)
 .tran 20n 96u 0 20n
 .control
+set num_threads=1
 run
 set wr_singlescale
 wrdata ripple.dat v(cell) v(above) v(phase) v(cell_r) v(above_r) v(phase_r)

@@ -7,14 +7,15 @@ Sensing chain on the bench cell with the pump at a fixed code
 .param cycles=24
 .param tstop={cycles*4u}
 
-* supplies and storage
+* supplies, storage and the two-section analog rail
 Vctrl vctrl 0 {vdd}
 Vstore store 0 {vdd}
 Rstore store vout 1
 Cstore vout 0 1u
-XRrail vctrl vdda 0 sky130_fd_pr__res_high_po w=1 l=30
-* The kit MOSFET subcircuit ignores mult=, so m= sets the count here.
-XCrail vdda 0 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=368
+XRrail1 vctrl vdda1 0 sky130_fd_pr__res_high_po w=1 l=18.5
+XCrail1 0 vdda1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=300
+XRrail2 vdda1 vdda 0 sky130_fd_pr__res_high_po w=1 l=9.2
+XCrail2 0 vdda 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=300
 
 * cell and input capacitor
 Xcell vin 0 pvcell iph={iph}
@@ -38,19 +39,24 @@ Vc5 c5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 Vc6 c6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 Xpump vin vout c0 c1 c2 c3 c4 c5 c6 ph1 ph2 vctrl 0 pump
 
-* bias and chain
-Xbias vdda 0 0 ib_buf ib_dv ib_di ib_divv ib_divi vref vcm bias
-Rdivv ib_divv vdda 4meg
-Rdivi ib_divi vdda 4meg
-Xbuf vin vcm vbuf 0 ib_buf vdda 0 buffer
-Xdv vbuf dv blank1 blank1 vref ib_dv vdda 0 differentiator tau=5u
-Xdi dv di blank2 blank2 vref ib_di vdda 0 differentiator tau=10u
+* bias; the divider and comparator currents run into diodes as they would in the core
+Xbias vdda 0 0 ib_buf ib_dv ib_di ib_divv ib_divi ib_cmp vref vcm bias
+XMdivv ib_divv ib_divv vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMdivi ib_divi ib_divi vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMcmp ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* filtered V_IN, 10 us
-XRf vin vinf 0 sky130_fd_pr__res_high_po w=0.35 l=1000
-XCf vinf 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* chain
+* The second run moves D_I's reference, and so its park node, 1 mV above V_REF through Vpark.
+Xbuf vin vcm vbuf ib_buf vdda 0 buffer
+Xdv vbuf dv blank1 vref ib_dv vdda 0 differentiator tau=2.5u cs=1p tfb=0.6u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=7 rz=100
+Vpark vref vref_di dc 0
+Xdi dv di blank2 vref_di ib_di vdda 0 differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=20 rz=300
 
-* sample-and-holds with divider inputs, estimate
+* filtered V_IN, 10 us, as in the top level
+XRf vin vinf 0 sky130_fd_pr__res_high_po w=0.5 l=507
+XCf 0 vinf 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
+
+* sample-and-holds with the divider inputs, estimate
 Xshv dv dvh sample vdda 0 sample
 Xshi di dih sample vdda 0 sample
 Xshf vinf vinh sample vdda 0 sample
@@ -58,14 +64,20 @@ Cdvh dvh 0 50f
 Cdih dih 0 50f
 Cvinh vinh 0 50f
 
-.ic v(vin)={vmpp} v(vinf)={vmpp} v(vdda)={vdd-0.04} v(vout)={vdd}
-.tran 5n {tstop} {tstop-12u} 20n
+.ic v(vin)={vmpp} v(vinf)={vmpp} v(vdda)={vdd-0.07} v(vdda1)={vdd-0.05} v(vout)={vdd}
+.tran 5n {tstop} 0 20n
 
 .control
 set num_threads=1
-run
 set wr_singlescale
-linearize v(vin) v(dv) v(di) v(vref) v(sample)
-wrdata sense.dat v(vin) v(dv) v(di) v(vref) v(sample)
+run
+linearize v(vin) v(dv) v(di) v(vref) v(sample) v(blank1) v(blank2)
+wrdata sense.dat v(vin) v(dv) v(di) v(vref) v(sample) v(blank1) v(blank2)
+
+* 1 mV forced into D_I's park path, over the first half of the run
+alter vpark dc = -1m
+tran 5n 48u 0 20n
+linearize v(di) v(vref) v(sample)
+wrdata park.dat v(di) v(vref) v(sample)
 .endc
 .end

@@ -6,10 +6,14 @@ TILLER settle: tracking within 100 clocks from four codes below the ideal MPP co
 .param code_start = {floor(i_mpp/(1e6*4.72p*(vmpp - vdd/2)) + 0.5) - 4}
 .include lib/macro.inc
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+.csparam light_uw={light_uw}
 .tran 20n 205u 0 20n
 .control
+set num_threads=1
 run
 set wr_singlescale
-wrdata settle.dat v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
+* the light level goes into the waveform file, since the track rows do not set it
+let light = 0*v(cell) + light_uw
+wrdata settle.dat v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) light
 .endc
 .end

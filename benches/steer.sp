@@ -6,9 +6,13 @@ TILLER steer: code steps from V_IN 12% off V_MPP
 .param i_start = {iph - 6.03p*(exp(v_start/0.0715) - 1)}
 .param code_start = {max(1, min(127, floor(i_start/(1e6*4.72p*(v_start - vdd/2)) + 0.5)))}
 .include lib/macro.inc
+* C_IN starts at the same point, so the low side at 100 uW, which even the highest code cannot hold
+* 12% below V_MPP, still starts there
+.ic v(xdut.vin_core)={v_start} v(vin_pin)={v_start} v(cell)={v_start}
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .tran 20n 104u 0 20n
 .control
+set num_threads=1
 run
 set wr_singlescale
 wrdata steer.dat v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

@@ -79,6 +79,7 @@ Xabove above 0 0 vctrl vctrl above_b sky130_fd_sc_hd__buf_1
 .save v(cell) v(above) v(phase)
 .tran 20n 96u 0 20n
 .control
+set num_threads=1
 run
 set wr_singlescale
 wrdata thresh.dat v(cell) v(above) v(phase)

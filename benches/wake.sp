@@ -11,6 +11,7 @@ TILLER wake: power-down release to the first valid decision, V_IN 8% or more off
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.xcore.divider_v_out) v(xdut.xcore.divider_i_out)
 .tran 20n 60u 0 20n
 .control
+set num_threads=1
 run
 set wr_singlescale
 wrdata wake.dat v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.xcore.divider_v_out) v(xdut.xcore.divider_i_out)

@@ -1,5 +1,5 @@
 * Self-biased subthreshold current reference with V_REF and V_CM
-.subckt bias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi vref vcm
+.subckt bias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi ib_cmp vref vcm
 
 * power-down inverter
 XMinvp pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,9 +32,11 @@ XMo2 ib_dv vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4
 XMo3 ib_di vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo4 ib_divv vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMo5 ib_divi vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo6 ib_cmp vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * V_CM
-* A PTAT current into a resistor keeps V_CM within about 10% over the corners.
+* A PTAT current into a resistor keeps V_CM within about 10% over the corners, and 0.75 V at
+* 0 C leaves the buffer output 0.35 V at the highest V_IN there.
 XM5 vcm vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRCM1 vcm cm1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRCM2 cm1 cm2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -70,18 +72,30 @@ XRCM31 cm30 cm31 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRCM32 cm31 cm32 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRCM33 cm32 cm33 vss sky130_fd_pr__res_high_po w=0.35 l=200
 XRCM34 cm33 cm34 vss sky130_fd_pr__res_high_po w=0.35 l=200
-XRCM35 cm34 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM35 cm34 cm35 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM36 cm35 cm36 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM37 cm36 cm37 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM38 cm37 cm38 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM39 cm38 cm39 vss sky130_fd_pr__res_high_po w=0.35 l=200
+XRCM40 cm39 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * V_REF
-* The differentiator blanks dump charge into V_REF every cycle, so it comes from a diode rather
-* than from a resistor tap. NMOS threshold spreads far less than LVT PMOS. The branch runs at
-* 1 uA so that the 40 pF decoupling charges within 20 us of PD release, which the wake-up needs.
-XM7 vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10  $ 1 uA
-XM6 vref vref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=10  $ V_GS at 1 uA is V_REF, gm/ID 26, weak inversion
+* The NMOS diode sets the level, since NMOS threshold spreads far less than LVT PMOS. A flipped
+* follower copies it onto the V_REF line at about 150 uS: XMf1r shifts the diode down by one V_SG,
+* XMf1 shifts it back up, and XMf2 shunts whatever the line gets beyond the 1.2 uA of XMip. The shunt
+* gain is low on purpose (XRa), so that the 20 pF line stays the dominant pole.
+XM7 vrd vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XM6 vrd vrd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ gm/ID about 24, V_GS near 0.5 V
+XMf1r vrd vg vg vrd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsg vg vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMf1 vref vg fa vref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5  $ five replicas at about five times the current
+XRa fa vss vss sky130_fd_pr__res_high_po w=0.35 l=550
+XMf2 vref fa vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=48 ps=48  $ 1.5 uA at V_GS near 0.39 V
+XMip vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
 
 * decoupling
 * The kit MOSFET subcircuit ignores mult=, so m= sets the count here.
-XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=28  $ 40 pF
+XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=14  $ 20 pF, charged by XMip within 10 us of PD release
 * V_CM only drives gates, so 1.4 pF is enough and it settles within 10 us of PD release
 XCcm vss vcm vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.4 pF
 
@@ -91,6 +105,7 @@ Cw_ib_dv ib_dv vss 5f
 Cw_ib_di ib_di vss 5f
 Cw_ib_divv ib_divv vss 5f
 Cw_ib_divi ib_divi vss 5f
+Cw_ib_cmp ib_cmp vss 5f
 Cw_vref vref vss 5f
 Cw_vcm vcm vss 5f
 .ends bias

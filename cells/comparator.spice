@@ -1,17 +1,32 @@
-* Clocked comparator: PMOS-input StrongARM with an SR latch, out = 1 when inp > inn
-.subckt comparator inp inn clk out pbias vdda vctrl vss
+* Clocked comparator: preamp and PMOS-input StrongARM with an SR latch, out = 1 when inp > inn
+.subckt comparator inp inn clk out ibias vdda vctrl vss
 
-* preamp on the analog rail
-* The divider outputs are megohm nodes. A StrongARM pair hung on them directly kicked them by
-* several hundred mV at each strobe, and they had not recovered by the next one. The preamp
-* takes the kick on its own low-impedance loads instead. Its 100 nA tail mirrors the
-* divider's bias diode (pbias). The loads are wide LVT diodes near 0.3 V, so the input pair
-* keeps its drain-source voltage with the inputs only 10 to 30 mV above ground.
-XPT ptail pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XPA1 pa1 inp ptail ptail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 20, weak inversion
-XPA2 pa2 inn ptail ptail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA1 pa1 pa1 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58  $ gm/ID 28, V_GS 0.30 V at 50 nA
-XNA2 pa2 pa2 vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* bias diode, 100 nA from the bias block's sink
+XPB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* preamp tail, 200 nA
+XPT1 ptail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPT2 ptail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* preamp input pair
+* The pair's well sits on vdda, not on ptail. The body effect lifts V_SG by about 0.15 V,
+* which keeps the pair out of triode with the inputs at 50 mV and fast_hot.
+XPA1 pa1 inp ptail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPA2 pa2 inn ptail vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* preamp loads, three diode units and two cross-coupled units a side
+* The cross-coupled units cancel two thirds of the diode conductance for a difference
+* only, which gives a gain near 4 while the common mode sees all of it.
+XLD1 pa1 pa1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLD2 pa1 pa1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLD3 pa1 pa1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLX1 pa1 pa2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLX2 pa1 pa2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLD4 pa2 pa2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLD5 pa2 pa2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLD6 pa2 pa2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLX3 pa2 pa1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLX4 pa2 pa1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * clock inverter, and a slower pair of inverters for the resets
 * The tail must turn off before the resets pull o1 and o2 down. With one shared clkb the
@@ -25,16 +40,21 @@ XI5 rst clkm vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=
 XI6 rst clkm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail, on while clk is high
-XT tail clkb vctrl vctrl sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The tail is weak on purpose. With w=2 l=0.5 the whole decision fell inside the 10 ns clock
+* edge, about 2 ns long at fast_hot; now the pair integrates for about 10 ns.
+XT tail clkb vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair, small to keep the kick on the preamp loads down; a larger inn-side current
-* (pa1 high) means inp was the higher input
-XP1 x1 pa2 tail vctrl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 x2 pa1 tail vctrl sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair, LVT because the preamp holds its gates near 0.4 V
+* A standard-VT pair took 75 ns to decide at typical. pa1 below pa2 means inp was the
+* higher input, and XP2 then wins.
+XP1 x1 pa2 tail vctrl sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XP2 x2 pa1 tail vctrl sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * regeneration
-XP3 o1 o2 x1 vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4 o2 o1 x2 vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mismatch of XP3 and XP4 reaches the input divided by about 18, so they are wide, not
+* long. At l=0.5 the division fell to about 5.
+XP3 o1 o2 x1 vctrl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4 o2 o1 x2 vctrl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN3 o1 o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC1 o1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -58,6 +78,15 @@ XE2 o1d o1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 XE3 o2d o2b vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XE4 o2d o2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* preamp equalizer, closed from the decision until the reset
+* A large input drives the preamp to about 0.3 V between pa1 and pa2, and without the
+* equalizer a 20 mV input still moved the trip point by 6 mV one strobe later.
+XQ1 eq o1b vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ2 eq o2b vctrl vctrl sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ3 eq o1b nq vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQ4 nq o2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XQS pa1 eq pa2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * SR latch of two NOR2: o2 high (inp above) sets, o1 high resets, both low holds
 XA1 na1 o1d vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XA2 out qb na1 vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,6 +97,10 @@ XB2 qb out nb1 vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 XB3 qb o2d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XB4 qb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* wire estimate
-CWO out vss 5f
+* wire estimates
+CWinp inp vss 5f
+CWinn inn vss 5f
+CWclk clk vss 5f
+CWibias ibias vss 5f
+CWout out vss 5f
 .ends comparator

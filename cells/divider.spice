@@ -1,132 +1,76 @@
-* Analog divider: out = rout*I_BIAS*I_NUM/I_DEN, PMOS translinear current divider
-*
-* Each input is converted as a difference only. Two local loops force the ends of one
-* resistor to the input pin and its reference pin, so the resistor carries exactly
-* (num - numref)/R and no pedestal current is ever subtracted. The top pass device is
-* numcopy (dencopy) units wide and its copy one unit, so the core sees I_R/numcopy.
-*
-* The core is the stacked loop of the reference paper (section II.C): Q1 (vdda to gate x,
-* I_BIAS), Q2 (source x, gate y, I_NUM), Q3 (source z, gate y, I_DEN) and Q4 (vdda to
-* gate z, I_OUT). Every loop device sits in its own well tied to its source, so there is
-* no body effect and I_OUT = I_BIAS*I_NUM/I_DEN. The LVT subthreshold slope still grows
-* with V_SG, which leaves an error of about 4.7% per unit of
-* ln(I_DEN/I_BIAS)*ln(I_NUM/I_DEN). We therefore put I_BIAS in the middle of the I_DEN
-* range and make I_NUM = I_DEN near the middle of the ratio range.
-*
-* Ratios are set by width, in units of 8 um at L = 6 um. The kit's continuous models use
-* mult= only for the mismatch draw, and they switch parameter bins at W = 7 um and at
-* L = 4 and 8 um, so every ratioed pair stays inside one bin.
-*
-* Divider V: rnum=4e6 numcopy=2 rden=12e6 dencopy=8 rout=4e6, out = 0.41 V * r_V.
-* Divider I: rnum=1.5e6 numcopy=1 rden=8e6 dencopy=1 rout=4.9e6, out = 0.21 V * r_I.
-.subckt divider num numref den denref ibias out vdda vss rnum=4e6 rden=12e6 rout=4e6 numcopy=2 dencopy=8
+* Analog divider: out = 2 rout I_BIAS I_NUM/I_DEN, V-I converters into a PMOS translinear divider
+.subckt divider num numref den denref ibias out vdda vss rnum=1e6 rden=1e6 rout=1.7e6 dencopy=1
 
-* bias: 100 nA diode, 20 nA into three units, 6.7 nA copies
-XMPB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMPN nbias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNC nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMND nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* bias: 100 nA diode, 200 nA core bias, 50 nA amplifier tails, 25 nA bleeds
+XMPB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPN nbias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTN tn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTD td nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Every loop amplifier takes its tail from a copy of its own converter current, so its
-* balanced output sits near where the pass device needs it and the systematic offset
-* does not grow at small signals. A 1 nA floor in each top amplifier keeps the loops
-* alive at zero input, and the bottom amplifier follows through its copy of the pass gate.
-* The numerator pass device, its copies and the top loads are standard-VT. With LVT at
-* 1 nA and fast_hot, V_SG fell to leakage level, the load diode ran at a V_SD under 4 U_T
-* and the top loop lost its gain at small inputs. The denominator keeps LVT because at
-* den = 1.2 V a standard pass device leaves its saturation region and its copy drifts.
-* PMOS-fed tails pass through a 100 nA limiter: without it a second operating point
-* exists (pass gate low, tail copy far above what the load can source).
+* numerator converter
+* The amplifier holds the top of R_NUM at num, so R_NUM carries (num - numref)/R_NUM into numref.
+* A 25 nA bleed keeps the pass device conducting at zero input, which keeps its loop fast and its
+* V_SG next to the amplifier's diode, and the same bleed is taken off its copy.
+XAN1 an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAN2 gn an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAN3 an rn tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XAN4 gn num tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPN1 rn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN2 inum gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN1 rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBN2 inum nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCN gn rn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRN rn numref vss sky130_fd_pr__res_high_po w=0.35 l={rnum/975}
 
-* Each pass device has a MIM capacitor from drain to gate. Both resistor ends are fed by
-* current sources, so the resistor common mode sees only capacitance and the top and bottom
-* loops together made an undamped double integrator that oscillated with held inputs. The
-* drain-gate capacitor splits the poles of each loop and damps that mode.
+* denominator converter
+XAD1 ad ad vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAD2 gd ad vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAD3 ad rd td vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XAD4 gd den td vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPD1 rd gd vdda vdda sky130_fd_pr__pfet_01v8_lvt w={2*dencopy} l=2 nf=1 ad={0.58*dencopy} as={0.58*dencopy} pd={2*(2*dencopy+0.29)} ps={2*(2*dencopy+0.29)}
+XMPD2 iden gd vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBD1 rd nbias vss vss sky130_fd_pr__nfet_01v8 w={dencopy} l=4 nf=1 ad={0.29*dencopy} as={0.29*dencopy} pd={2*(dencopy+0.29)} ps={2*(dencopy+0.29)}
+XMBD2 iden nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD gd rd sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRD rd denref vss sky130_fd_pr__res_high_po w=0.35 l={rden/975}
 
-* numerator, top end (nfet_lvt pair keeps 0.1 V of tail headroom at 0.42 V)
-XNAF nat nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNAT nat ngb vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNA1 nal na nat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNA2 nga num nat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNA3 nal nal vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA4 nga nal vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNMA na nga vdda vdda sky130_fd_pr__pfet_01v8 w={8*numcopy} l=6 nf=1 ad={2.32*numcopy} as={2.32*numcopy} pd={2*(8*numcopy+0.29)} ps={2*(8*numcopy+0.29)}
-XNMC inum nga vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* converter currents turned into sinks for the core
+XMNN1 inum inum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNN2 y inum vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND1 iden iden vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMND2 c iden vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XNCM na nga sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* translinear divider, seven MOSFETs and one resistor
+* V_SG(Q1) + V_SG(Q2) = V_SG(Q3) + V_SG(Q4), and Q4 is two copies of Q3, so
+* I_OUT = 2 I_NUM I_BIAS/I_DEN.
+* Q2 and Q3 sit in wells tied to their own sources, so no body effect enters the loop. ME and MF
+* are flipped followers that give Q2 and Q3 their currents. The fixed I_BIAS runs in Q2, so the
+* follower that the loop through y waits on has the same speed at every input.
+XQ1 y x vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQ2 b y x x sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQ3 c y z z sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQ4a out z vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XQ4b out z vdda vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XME x b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF z c vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIB b nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XRO out vss vss sky130_fd_pr__res_high_po w=0.35 l={rout/975}
 
-XNR na nb vss sky130_fd_pr__res_high_po w=0.35 l={rnum*0.35/325}
+* loop compensation
+* Each follower's high-gain node (b, c) carries a capacitor that puts its loop below the pole at
+* its low-gain node (x, z), and y is slower again than the follower at b.
+XCB b vdda sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCC c vdda sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* numerator, bottom end
-XNBL nbl2 ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNBT nbt nga nbl2 vdda sky130_fd_pr__pfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNB1 nbl nb nbt vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNB2 ngb numref nbt vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNB3 nbl nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNB4 ngb nbl vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNMB nb ngb vss vss sky130_fd_pr__nfet_01v8 w=16 l=6 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNCN nb ngb sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* start-up
+* From power-up y sits at vdda, Q2 is off and b is pulled to ground, and I_NUM alone would take
+* tens of us to walk y down. XMSU pulls y down only while b is near ground. Running, b sits about
+* 0.35 V below y, where this long device with its well on vdda passes well under 1 nA.
+XMSU vss b y vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* denominator, top end
-XDAF dat nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDAL dal2 ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XDAC dam dga dal2 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDAD dam dam vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDAT dat dam vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDA1 dal da dat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDA2 dga den dat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDA3 dal dal vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDA4 dga dal vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDMA da dga vdda vdda sky130_fd_pr__pfet_01v8_lvt w={8*dencopy} l=6 nf=1 ad={2.32*dencopy} as={2.32*dencopy} pd={2*(8*dencopy+0.29)} ps={2*(8*dencopy+0.29)}
-XDMC iden dga vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* dencopy 1 runs the den amplifiers at the full converter current, so the caps grow
-XDCM da dga sky130_fd_pr__cap_mim_m3_1 w={dencopy < 2 ? 22 : 14} l={dencopy < 2 ? 22 : 14}
-
-XDR da db vss sky130_fd_pr__res_high_po w=0.35 l={rden*0.35/325}
-
-* denominator, bottom end
-* The sink is wide and short because with denref on vss it runs in triode, a few mV up.
-XDBL dbl2 ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=6 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XDBT dbt dga dbl2 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDB1 dbl db dbt vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDB2 dgb denref dbt vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDB3 dbl dbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDB4 dgb dbl vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDMB db dgb vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XDCN db dgb sky130_fd_pr__cap_mim_m3_1 w={dencopy < 2 ? 22 : 14} l={dencopy < 2 ? 22 : 14}
-
-* input currents into the core
-XNI1 inum inum vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNI2 b inum vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XND1 iden iden vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XND2 c iden vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMIB y nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=6 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* translinear core, 6.7 nA bias
-* I_BIAS sits 0.2 neper below the middle I_DEN, where the slope term and the
-* remaining drain term cancel at the middle of the den range.
-* Qc1 and Qc4 give Q1 and Q4 drain voltages that differ only by a V_SG difference, and
-* the remaining drain mismatch of the loop moves only with ln(I_NUM/I_DEN).
-XQ1 y1 x vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQC1 y y y1 y1 sky130_fd_pr__pfet_01v8_lvt w=8 l=4.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ2 b y x x sky130_fd_pr__pfet_01v8_lvt w=8 l=4.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ3 c y z z sky130_fd_pr__pfet_01v8_lvt w=8 l=4.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQ4 d z vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=4.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XQC4 out y d d sky130_fd_pr__pfet_01v8_lvt w=8 l=4.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* x and z held by flipped followers; standard-VT devices leave Q2 and Q3 0.4 V of V_SD
-XME x b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMF z c vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* b and c caps put the follower loops well below the x and z poles (Q1 and Q4 gates),
-* and the y cap does the same for the bias loop through Q1
-XCB b vdda sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCC c vdda sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XCY y vdda sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* output
-XRO out vss vss sky130_fd_pr__res_high_po w=0.35 l={rout*0.35/325}
-* wire estimate
+* wire estimates
 CWO out vss 5f
+CWY y vss 5f
 .ends divider

@@ -1,30 +1,32 @@
-* Two-stage Miller OTA
-.subckt ota inp inn out hold ibias vdda vss stage2=1 ccw=6.5
-* hold is tied to nothing inside. The differentiator holds its output by parking C_S and R_F, so the
-* loop stays closed through C_FB and stage 1 never runs open.
+* Two-stage Miller OTA with an LVT NMOS input pair
+.subckt ota inp inn out comp ibias vdda vss wi=8 li=1 wm=8 lm=1 w2=4 n2=3 cc=5 rz=60
 
-* bias mirror, 100 nA in from the bias sink
+* bias, 100 nA in from the bias sink
 XMb ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMt tail ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=6 l=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 300 nA tail
-XMl out ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w={12*stage2} l=4 nf=1 ad={3.48*stage2} as={3.48*stage2} pd={2*(12*stage2+0.29)} ps={2*(12*stage2+0.29)}  $ 600 nA second stage for each unit of stage2
+XMbp nb ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
 
-* input pair
-* LVT with the well on the tail, so that 0.65 V common mode still leaves the tail source in
-* saturation at 1.35 V.
-XMp1 s1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 21, weak inversion, 40 um2 for offset
-XMp2 d2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMn1 d2 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ short gate keeps the mirror pole well above the GBW
-XMn2 s1 d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* input pair and mirror
+XMi1 d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w={wi} l={li} nf=1 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
+XMi2 s1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w={wi} l={li} nf=1 ad={0.29*wi} as={0.29*wi} pd={2*wi+0.58} ps={2*wi+0.58}
+XMm1 d1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l={lm} nf=1 ad={0.29*wm} as={0.29*wm} pd={2*wm+0.58} ps={2*wm+0.58}
+XMm2 s1 d1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={wm} l={lm} nf=1 ad={0.29*wm} as={0.29*wm} pd={2*wm+0.58} ps={2*wm+0.58}
 
-* The loop-gain bench opens this link (alter) and bridges it with its probe. About 3 kohm,
-* negligible against the stage-1 output resistance.
-XRlink s1 s2 vss sky130_fd_pr__res_high_po w=0.35 l=2
+* second stage
+XMo od s1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w={w2} l=0.5 nf=1 ad={0.29*w2} as={0.29*w2} pd={2*w2+0.58} ps={2*w2+0.58}
+XMs od nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m={3*n2}
 
-* second stage and compensation
-XMo out s2 vss vss sky130_fd_pr__nfet_01v8 w={8*stage2} l=2 nf=1 ad={2.32*stage2} as={2.32*stage2} pd={2*(8*stage2+0.29)} ps={2*(8*stage2+0.29)}  $ same current density as XMn1 keeps the systematic offset down
-XRz s2 cz vss sky130_fd_pr__res_high_po w=0.35 l=120  $ above 1/gm of XMo, puts the zero in the left half plane
-XCc out cz sky130_fd_pr__cap_mim_m3_1 w={ccw} l={ccw}  $ 0.09 pF at the default
+* compensation
+* The Miller capacitor ends on its own pin. A parked differentiator ties it to its held output, so
+* the stage-1 state already fits the output it returns to at release.
+XRz s1 cz vss sky130_fd_pr__res_high_po w=0.35 l={rz}
+XCc cz comp sky130_fd_pr__cap_mim_m3_1 w={cc} l={cc}
+
+* The stability bench opens this link and bridges it with its probe.
+XRlink od out vss sky130_fd_pr__res_high_po w=0.35 l=0.5
 
 * wire estimate
 Cw_out out vss 5f
 .ends ota
+

@@ -15,8 +15,11 @@ XMgnd0 bot0 gnd0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=
 XMbot0 bot0 gbot0 vin vin sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMout0 top0 gout0 vout vout sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 * well of the top switch follows the higher of vin and the top plate
+* Each segment's well and gate nets carry estimated junction and wire capacitance. With only the
+* devices' own few fF on them, ngspice stalled above 20 ns steps in the pump drivers.
 XMwa0 well0 top0 vin well0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMwb0 well0 vin top0 well0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwell0 well0 vss 3f
 * drivers, gated by the code bit
 * The top-switch gates swing to vout so that they stay off while the top plate sits at vout.
 * The bottom switch to vin has a weak pull-down, so it turns on tens of ns after the top switch
@@ -28,6 +31,10 @@ Xgnd0 on1_0 vss vss vctrl vctrl gnd0 sky130_fd_sc_hd__buf_1
 Xgout0 on2_0 vss vss vout vout gout0 sky130_fd_sc_hd__inv_1
 XMgbotp0 gbot0 on2_0 vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgbotn0 gbot0 on2_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg0 gin0 vss 2f
+Cwgo0 gout0 vss 2f
+Cwgb0 gbot0 vss 2f
+Cwgn0 gnd0 vss 2f
 
 * segment 1, 2 units
 XCf1_0 top1 bot1 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
@@ -39,6 +46,7 @@ XMbot1 bot1 gbot1 vin vin sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348
 XMout1 top1 gout1 vout vout sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 XMwa1 well1 top1 vin well1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMwb1 well1 vin top1 well1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwell1 well1 vss 4f
 Xon1_1 ph1 c1 vss vss vctrl vctrl on1_1 sky130_fd_sc_hd__and2_1
 Xon2_1 ph2 c1 vss vss vctrl vctrl on2_1 sky130_fd_sc_hd__and2_1
 Xgin1 on1_1 vss vss vout vout gin1 sky130_fd_sc_hd__inv_1
@@ -46,6 +54,10 @@ Xgnd1 on1_1 vss vss vctrl vctrl gnd1 sky130_fd_sc_hd__buf_1
 Xgout1 on2_1 vss vss vout vout gout1 sky130_fd_sc_hd__inv_1
 XMgbotp1 gbot1 on2_1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgbotn1 gbot1 on2_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg1 gin1 vss 3f
+Cwgo1 gout1 vss 3f
+Cwgb1 gbot1 vss 3f
+Cwgn1 gnd1 vss 3f
 
 * segment 2, 4 units
 XCf2_0 top2 bot2 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
@@ -59,6 +71,7 @@ XMbot2 bot2 gbot2 vin vin sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696
 XMout2 top2 gout2 vout vout sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 nf=2 ad=1.39 as=1.39 pd=10.8 ps=10.8
 XMwa2 well2 top2 vin well2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMwb2 well2 vin top2 well2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwell2 well2 vss 5f
 Xon1_2 ph1 c2 vss vss vctrl vctrl on1_2 sky130_fd_sc_hd__and2_1
 Xon2_2 ph2 c2 vss vss vctrl vctrl on2_2 sky130_fd_sc_hd__and2_1
 Xgin2 on1_2 vss vss vout vout gin2 sky130_fd_sc_hd__inv_1
@@ -66,6 +79,10 @@ Xgnd2 on1_2 vss vss vctrl vctrl gnd2 sky130_fd_sc_hd__buf_1
 Xgout2 on2_2 vss vss vout vout gout2 sky130_fd_sc_hd__inv_1
 XMgbotp2 gbot2 on2_2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgbotn2 gbot2 on2_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg2 gin2 vss 4f
+Cwgo2 gout2 vss 4f
+Cwgb2 gbot2 vss 4f
+Cwgn2 gnd2 vss 4f
 
 * segment 3, 8 units
 XCf3_0 top3 bot3 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
@@ -83,6 +100,7 @@ XMbot3 bot3 gbot3 vin vin sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=2 ad=1.39 
 XMout3 top3 gout3 vout vout sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 nf=3 ad=2.78 as=2.78 pd=20.9 ps=20.9
 XMwa3 well3 top3 vin well3 sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 XMwb3 well3 vin top3 well3 sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+Cwell3 well3 vss 7f
 Xon1_3 ph1 c3 vss vss vctrl vctrl on1_3 sky130_fd_sc_hd__and2_1
 Xon2_3 ph2 c3 vss vss vctrl vctrl on2_3 sky130_fd_sc_hd__and2_1
 Xgin3 on1_3 vss vss vout vout gin3 sky130_fd_sc_hd__inv_2
@@ -90,6 +108,10 @@ Xgnd3 on1_3 vss vss vctrl vctrl gnd3 sky130_fd_sc_hd__buf_2
 Xgout3 on2_3 vss vss vout vout gout3 sky130_fd_sc_hd__inv_2
 XMgbotp3 gbot3 on2_3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgbotn3 gbot3 on2_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg3 gin3 vss 5f
+Cwgo3 gout3 vss 5f
+Cwgb3 gbot3 vss 5f
+Cwgn3 gnd3 vss 5f
 
 * segment 4, 16 units
 XCf4_0 top4 bot4 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
@@ -115,6 +137,7 @@ XMbot4 bot4 gbot4 vin vin sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.35 nf=3 ad=2.78 
 XMout4 top4 gout4 vout vout sky130_fd_pr__pfet_01v8 w=19.2 l=0.15 nf=5 ad=5.57 as=5.57 pd=41.3 ps=41.3
 XMwa4 well4 top4 vin well4 sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMwb4 well4 vin top4 well4 sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Cwell4 well4 vss 9f
 Xon1_4 ph1 c4 vss vss vctrl vctrl on1_4 sky130_fd_sc_hd__and2_1
 Xon2_4 ph2 c4 vss vss vctrl vctrl on2_4 sky130_fd_sc_hd__and2_1
 Xgin4 on1_4 vss vss vout vout gin4 sky130_fd_sc_hd__inv_2
@@ -122,6 +145,10 @@ Xgnd4 on1_4 vss vss vctrl vctrl gnd4 sky130_fd_sc_hd__buf_2
 Xgout4 on2_4 vss vss vout vout gout4 sky130_fd_sc_hd__inv_2
 XMgbotp4 gbot4 on2_4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMgbotn4 gbot4 on2_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg4 gin4 vss 6f
+Cwgo4 gout4 vss 6f
+Cwgb4 gbot4 vss 6f
+Cwgn4 gnd4 vss 6f
 
 * segment 5, 32 units
 XCf5_0 top5 bot5 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
@@ -163,6 +190,7 @@ XMbot5 bot5 gbot5 vin vin sky130_fd_pr__pfet_01v8_lvt w=19.2 l=0.35 nf=5 ad=5.57
 XMout5 top5 gout5 vout vout sky130_fd_pr__pfet_01v8 w=38.4 l=0.15 nf=10 ad=11.1 as=11.1 pd=82.6 ps=82.6
 XMwa5 well5 top5 vin well5 sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMwb5 well5 vin top5 well5 sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+Cwell5 well5 vss 12f
 Xon1_5 ph1 c5 vss vss vctrl vctrl on1_5 sky130_fd_sc_hd__and2_1
 Xon2_5 ph2 c5 vss vss vctrl vctrl on2_5 sky130_fd_sc_hd__and2_1
 Xgin5 on1_5 vss vss vout vout gin5 sky130_fd_sc_hd__inv_4
@@ -170,6 +198,10 @@ Xgnd5 on1_5 vss vss vctrl vctrl gnd5 sky130_fd_sc_hd__buf_4
 Xgout5 on2_5 vss vss vout vout gout5 sky130_fd_sc_hd__inv_4
 XMgbotp5 gbot5 on2_5 vctrl vctrl sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMgbotn5 gbot5 on2_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg5 gin5 vss 7f
+Cwgo5 gout5 vss 7f
+Cwgb5 gbot5 vss 7f
+Cwgn5 gnd5 vss 7f
 
 * segment 6, 64 units
 XCf6_0 top6 bot6 sky130_fd_pr__cap_mim_m3_1 w=48.45 l=48.45
@@ -243,6 +275,7 @@ XMbot6 bot6 gbot6 vin vin sky130_fd_pr__pfet_01v8_lvt w=38.4 l=0.35 nf=10 ad=11.
 XMout6 top6 gout6 vout vout sky130_fd_pr__pfet_01v8 w=76.8 l=0.15 nf=20 ad=22.3 as=22.3 pd=165 ps=165
 XMwa6 well6 top6 vin well6 sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=1.86 as=1.86 pd=14 ps=14
 XMwb6 well6 vin top6 well6 sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=2 ad=1.86 as=1.86 pd=14 ps=14
+Cwell6 well6 vss 16f
 Xon1_6 ph1 c6 vss vss vctrl vctrl on1_6 sky130_fd_sc_hd__and2_1
 Xon2_6 ph2 c6 vss vss vctrl vctrl on2_6 sky130_fd_sc_hd__and2_1
 Xgin6 on1_6 vss vss vout vout gin6 sky130_fd_sc_hd__inv_4
@@ -250,6 +283,10 @@ Xgnd6 on1_6 vss vss vctrl vctrl gnd6 sky130_fd_sc_hd__buf_4
 Xgout6 on2_6 vss vss vout vout gout6 sky130_fd_sc_hd__inv_4
 XMgbotp6 gbot6 on2_6 vctrl vctrl sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 nf=2 ad=1.86 as=1.86 pd=14 ps=14
 XMgbotn6 gbot6 on2_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Cwg6 gin6 vss 8f
+Cwgo6 gout6 vss 8f
+Cwgb6 gbot6 vss 8f
+Cwgn6 gnd6 vss 8f
 
 * port wiring, estimate
 Cwvin vin vss 100f

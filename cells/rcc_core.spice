@@ -1,14 +1,18 @@
 * Decision core: voltage-ratio and current-ratio dividers and the comparator
-.subckt rcc_core vdv vdi vinf vref ibias_v ibias_i strobe above vdda vctrl vss
+.subckt rcc_core vdv vdi vinf vref ibias_v ibias_i ibias_c strobe above vdda vctrl vss
 
 * divider V, r_V = (vdv - vref)/vinf
-Xdivv vdv vref vinf vss ibias_v divider_v_out vdda vss divider rnum=4e6 rden=12e6 rout=4e6 numcopy=2 dencopy=8
+Xdivv vdv vref vinf vss ibias_v divider_v_out vdda vss divider rnum=2e6 rden=5e6 rout=1.7e6 dencopy=2
 
-* divider I, r_I = (vdi - vref)/(vdv - vref), at half the scale of divider V
-Xdivi vdi vref vdv vref ibias_i divider_i_out vdda vss divider rnum=1.5e6 rden=8e6 rout=4.9e6 numcopy=1 dencopy=1
+* divider I, r_I = (vdi - vref)/(vdv - vref)
+* The two scales differ by tau_D2/tau_D1 = 4, so the outputs are equal where
+* r_I/tau_D2 = r_V/tau_D1, the maximum power point. Its output resistor is 0.81 Mohm, not the
+* 1.06 Mohm of that ratio, to take out the 31% by which the two dividers differed at the 20 uW
+* MPP inputs.
+Xdivi vdi vref vdv vref ibias_i divider_i_out vdda vss divider rnum=0.25e6 rden=0.5e6 rout=0.81e6 dencopy=1
 
-* above = 1 when r_I/2 > r_V
-Xcmp divider_i_out divider_v_out strobe above ibias_v vdda vctrl vss comparator
+* above = 1 when r_I/tau_D2 > r_V/tau_D1
+Xcmp divider_i_out divider_v_out strobe above ibias_c vdda vctrl vss comparator
 
 * wire estimates
 CWvdv vdv vss 5f

@@ -11,18 +11,21 @@ Cin_bottom vin_core vss 10p
 
 * supply selection and analog rail
 Xselector vin_core vout vctrl vss selector
-* 10 kohm: 31 squares of 325 ohm at w = 1 um
-XRrail vctrl vdda vss sky130_fd_pr__res_high_po w=1 l=30.5
-* 500 pF of thin-oxide NMOS gate, about 8.4 fF/um2 in inversion
-XMrail vss vdda vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=300 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Two RC sections of 6 and 3 kohm, each into 500 pF of thin-oxide NMOS gate (about 8.4 fF/um2 in
+* inversion), take the 1 MHz supply ripple down by about 45 dB. One section was not enough,
+* because the chain gains about 22 from its supply to D_I. About 8 uA leave a 75 mV drop.
+XRrail1 vctrl vdda1 vss sky130_fd_pr__res_high_po w=1 l=18.5
+XMrail1 vss vdda1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=300 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRrail2 vdda1 vdda vss sky130_fd_pr__res_high_po w=1 l=9.2
+XMrail2 vss vdda vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=300 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bias
-Xbias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi vref vcm bias
+Xbias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi ib_cmp vref vcm bias
 
 * sensing chain
-Xbuffer vin_core vcm buffered vss ib_buf vdda vss buffer
-Xdv buffered dv blank1 blank1 vref ib_dv vdda vss differentiator tau=5u
-Xdi dv di blank2 blank2 vref ib_di vdda vss differentiator tau=10u
+Xbuffer vin_core vcm buffered ib_buf vdda vss buffer
+Xdv buffered dv blank1 vref ib_dv vdda vss differentiator tau=2.5u cs=1p tfb=0.6u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=7 rz=100
+Xdi dv di blank2 vref ib_di vdda vss differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=20 rz=300
 
 * V_IN mean for the voltage-ratio divider: 330 kohm and 30 pF, 10 us
 XRvin vin_core vin_filtered vss sky130_fd_pr__res_high_po w=0.5 l=507
@@ -34,7 +37,7 @@ Xsample_di di di_held sample vdda vss sample
 Xsample_vin vin_filtered vin_held sample vdda vss sample
 
 * decision core
-Xcore dv_held di_held vin_held vref ib_divv ib_divi strobe above vdda vctrl vss rcc_core
+Xcore dv_held di_held vin_held vref ib_divv ib_divi ib_cmp strobe above vdda vctrl vss rcc_core
 
 * timing and pump
 Xclockgen clk phase pump_en ph1 ph2 blank1 blank2 sample strobe vctrl vss clockgen

@@ -7,7 +7,7 @@
 // Power-down holds the code; on release the pump restarts after 4 clocks and decisions count
 // from 16 clocks on.
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 module mppt_ctrl #(
     parameter int unsigned RESET_CODE = 48,

@@ -199,3 +199,58 @@ def test_started_needs_half_of_the_settled_level():
     assert measure.started(time, output, 38e-6, 52e-6) == 0
     # a dead output never counts, wherever it is read
     assert measure.started(time, np.zeros_like(time), 42e-6, 52e-6) == 0
+
+
+def charged_by_the_cell(time, start=1.17e-6, v_start=0.88, capacitance=2.3e-9):
+    """V_IN over one pump cycle at 20 uW: a capacitor charged by the bench cell from `start` (Euler
+    steps of 0.5 ns), with a charge-sharing tail of 30 mV and 100 ns after phase 1 starts."""
+    fine = np.arange(start, time[-1] + 1e-9, 0.5e-9)
+    volts = np.empty_like(fine)
+    volts[0] = v_start
+    for k in range(1, fine.size):
+        volts[k] = volts[k - 1] + 0.5e-9 * pv.current(volts[k - 1], PHOTOCURRENT) / capacitance
+    ramp = np.interp(time, fine, volts)
+    tail = np.where(time > start, -30e-3 * np.exp(-(time - start) / 100e-9), 0.0)
+    return np.where(time < start, v_start, ramp + tail), fine, volts
+
+
+def test_sensed_slope_and_cell_curvature_of_a_known_ramp():
+    time = np.arange(0, 4e-6, 5e-9)
+    volts, fine, exact = charged_by_the_cell(time)
+    instant = 3.99e-6
+    true_slope = np.interp(instant, fine[1:], np.diff(exact) / 0.5e-9)
+    true_curvature = np.interp(instant, fine[2:], np.diff(exact, 2) / 0.5e-9**2)
+    slope, _ = measure.sensed_derivatives(time, volts, 1.55e-6, instant)
+    # the tail has not quite died at the fit start (33 uV left), which costs about 0.2% of slope
+    assert slope == pytest.approx(true_slope, rel=5e-3)
+    curvature = measure.cell_curvature(np.interp(instant, time, volts), slope, PHOTOCURRENT)
+    assert curvature == pytest.approx(true_curvature, rel=2e-2)
+    assert curvature < 0
+    # a polynomial fit that starts inside the tail reads the curvature far off
+    _, inside = measure.derivatives(time, volts, instant, instant - 1.2e-6)
+    assert abs(inside / true_curvature - 1) > 0.5
+    with pytest.raises(MeasurementError):
+        measure.sensed_derivatives(time, volts, 3.8e-6, instant)
+    with pytest.raises(MeasurementError):
+        measure.cell_curvature(1.2, slope, PHOTOCURRENT)
+
+
+def test_excursion_against_the_end_value():
+    time = np.linspace(0, 4e-6, 4001)
+    signal = 0.5 + np.where((time > 2e-6) & (time < 2.5e-6), 3e-6, 0.0)
+    assert measure.excursion(time, signal, 1e-6, 3.9e-6) == pytest.approx(3e-6)
+    assert measure.excursion(time, signal, 3e-6, 3.9e-6) == pytest.approx(0.0)
+    with pytest.raises(MeasurementError):
+        measure.excursion(time, signal, 5e-6, 6e-6)
+
+
+def test_cycles_to_settle_counts_from_one():
+    rising = 10e-3 * (1 - 0.5 ** np.arange(1, 13))
+    # 1 - 0.5**k is within 10% of 1 from k = 4 on
+    assert measure.cycles_to_settle(rising) == 4
+    assert measure.cycles_to_settle(np.full(10, 5e-3)) == 1
+    assert measure.cycles_to_settle(-rising) == 4
+    with pytest.raises(MeasurementError):
+        measure.cycles_to_settle(rising[:4])
+    with pytest.raises(MeasurementError):
+        measure.cycles_to_settle(np.zeros(10))

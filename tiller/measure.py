@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .pv import MeasurementError, current, mpp
+from .pv import MeasurementError, conductance, current, mpp
 
 
 def read_wrdata(path, names):
@@ -140,6 +140,45 @@ def derivatives(time, signal, at, span, order=3):
     x = (time[inside] - at) / span
     poly = np.polynomial.Polynomial.fit(x, signal[inside], order, domain=[-1, 1], window=[-1, 1])
     return float(poly.deriv(1)(0.0) / span), float(poly.deriv(2)(0.0) / span**2)
+
+
+def sensed_derivatives(time, v_in, release, instant, guard=0.3e-6):
+    """dV/dt and d2V/dt2 of V_IN at `instant`, fitted from `guard` after the D_V release up to the
+    instant, so that the fit sees only the undisturbed part of phase 1 and not the charge sharing
+    before the release or the next transfer after the instant."""
+    if not release + guard < instant:
+        raise MeasurementError(f"the release at {release * 1e6:.3f} us leaves no fit window before {instant * 1e6:.3f} us")
+    return derivatives(time, v_in, instant, instant - release - guard)
+
+
+def cell_curvature(v_in, slope, iph):
+    """d2V/dt2 of a capacitor charged by the bench cell alone, from its voltage and slope.
+    With I = C dV/dt and C fixed, d2V/dt2 = (dI/dV) (dV/dt)^2 / I, so C drops out."""
+    amps = current(v_in, iph)
+    if not amps > 0:
+        raise MeasurementError(f"the cell delivers no current at {v_in:.4f} V")
+    return float(conductance(v_in, iph) * slope**2 / amps)
+
+
+def excursion(time, signal, start, stop):
+    """Largest distance of `signal` inside [start, stop] from its value at `stop`."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    return float(np.max(np.abs(signal[inside] - np.interp(stop, time, signal))))
+
+
+def cycles_to_settle(values, share=0.9, tail=4):
+    """Index of the first of `values` (one a cycle) from which every later value lies within
+    1 - share of the mean of the last `tail` values, counted from 1."""
+    values = np.asarray(values, dtype=float)
+    if values.size <= tail:
+        raise MeasurementError(f"{values.size} cycles are too few to find a converged value")
+    final = float(np.mean(values[-tail:]))
+    if final == 0:
+        raise MeasurementError("the converged value is zero")
+    outside = np.flatnonzero(np.abs(values - final) > (1 - share) * abs(final))
+    return int(outside[-1] + 2) if outside.size else 1
 
 
 def cell_power_ratio(v_in, iph):

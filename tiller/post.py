@@ -14,7 +14,7 @@ from .pv import MeasurementError
 
 CLOCK_S = 2e-6
 VOTE_S = 8 * CLOCK_S
-TAU_D1_S = 5e-6
+TAU_D1_S = 2.5e-6
 TAU_D2_S = 10e-6
 CODE_BITS = [f"code{bit}" for bit in range(7)]
 
@@ -38,31 +38,64 @@ def show(name, value):
 
 
 def sense():
-    data = measure.read_wrdata(folder() / "sense.dat", ["vin", "dv", "di", "vref", "sample"])
+    data = measure.read_wrdata(folder() / "sense.dat", ["vin", "dv", "di", "vref", "sample", "blank1", "blank2"])
     vdd = parameter("vdd")
     time = data["time"]
-    # the S/H holds from the fall of sample; keep instants with a whole fit window before them
+    # the holds open at the fall of sample; D_V and D_I are released at the falls of their parks
     instants = measure.crossings(time, data["sample"], 0.5 * vdd, "fall")
-    instants = instants[instants > time[0] + 2.6e-6]
-    if instants.size == 0:
-        raise MeasurementError("no sample instant with 2.6 us of waveform before it")
-    worst_dv, worst_di = 0.0, 0.0
+    releases_dv = measure.crossings(time, data["blank1"], 0.5 * vdd, "fall")
+    releases_di = measure.crossings(time, data["blank2"], 0.5 * vdd, "fall")
+    cycles = []
     for instant in instants:
-        # fit phase 1 from 1.5 us into the cycle, well after the transfer, up to the sample
-        slope, curvature = measure.derivatives(time, data["vin"], instant, 2.5e-6)
-        at = np.searchsorted(time, instant)
-        dv = data["dv"][at] - data["vref"][at]
-        di = data["di"][at] - data["vref"][at]
+        dv_release = releases_dv[(releases_dv < instant) & (releases_dv > instant - 4e-6)]
+        di_release = releases_di[(releases_di < instant) & (releases_di > instant - 4e-6)]
+        if dv_release.size != 1 or di_release.size != 1:
+            continue
+        cycles.append((dv_release[0], di_release[0], instant))
+    if len(cycles) < 8:
+        raise MeasurementError(f"only {len(cycles)} whole sensing cycles in the run")
+
+    def at(name, instant):
+        return float(np.interp(instant, time, data[name]))
+
+    iph = pv.photocurrent(parameter("light_uw"))
+    di_levels = [at("di", instant) - at("vref", instant) for _, _, instant in cycles]
+    worst_dv, worst_di, worst_ref = 0.0, 0.0, 0.0
+    # judge the converged cycles only
+    for dv_release, di_release, instant in cycles[-6:]:
+        # the slope from a fit of the undisturbed ramp, the curvature from the cell current
+        slope, _ = measure.sensed_derivatives(time, data["vin"], dv_release, instant)
+        curvature = measure.cell_curvature(at("vin", instant), slope, iph)
+        dv = at("dv", instant) - at("vref", instant)
+        di = at("di", instant) - at("vref", instant)
         ideal_dv = TAU_D1_S * slope
         ideal_di = -TAU_D1_S * TAU_D2_S * curvature
-        error_dv = measure.error_pct(dv, ideal_dv)
-        error_di = measure.error_pct(di, ideal_di)
-        worst_dv = error_dv if abs(error_dv) > abs(worst_dv) else worst_dv
-        worst_di = error_di if abs(error_di) > abs(worst_di) else worst_di
+        worst_dv = max(worst_dv, measure.error_pct(dv, ideal_dv), key=abs)
+        worst_di = max(worst_di, measure.error_pct(di, ideal_di), key=abs)
+        worst_ref = max(worst_ref, measure.excursion(time, data["vref"], dv_release, instant))
+        # D_V's slope when D_I is released, against tau_D1 d2V_IN/dt2 there
+        dv_slope, _ = measure.derivatives(time, data["dv"], di_release, 0.3e-6)
+        release_slope, _ = measure.sensed_derivatives(time, data["vin"], dv_release, di_release)
+        release_curvature = measure.cell_curvature(at("vin", di_release), release_slope, iph)
         print(f"* at {instant * 1e6:.3f} us: D_V {dv * 1e3:.2f} mV against {ideal_dv * 1e3:.2f} mV, "
-              f"D_I {di * 1e3:.2f} mV against {ideal_di * 1e3:.2f} mV")
+              f"D_I {di * 1e3:.2f} mV against {ideal_di * 1e3:.2f} mV, D_V slope at D_I release "
+              f"{dv_slope * 1e-3:.2f} mV/us against {TAU_D1_S * release_curvature * 1e-3:.2f} mV/us")
     show("dv_err_pct", worst_dv)
     show("di_err_pct", worst_di)
+    show("vref_excursion_uv", worst_ref * 1e6)
+    show("dv_slope_mv_us", dv_slope * 1e-3)
+    show("dv_slope_ideal_mv_us", TAU_D1_S * release_curvature * 1e-3)
+    show("di_cycles_90", measure.cycles_to_settle(di_levels))
+
+    # D_I with its park node forced 1 mV above V_REF: only the 1 mV itself may pass
+    park = measure.read_wrdata(folder() / "park.dat", ["di", "vref", "sample"])
+    forced = measure.crossings(park["time"], park["sample"], 0.5 * vdd, "fall")
+    forced = forced[forced > park["time"][-1] - 16.5e-6]
+    if forced.size < 3:
+        raise MeasurementError("the forced-park run holds fewer than 3 samples in its last 16 us")
+    shifts = [float(np.interp(instant, park["time"], park["di"] - park["vref"]))
+              - (at("di", instant) - at("vref", instant)) for instant in forced]
+    show("park_shift_mv", 1e3 * max(shifts, key=abs))
 
 
 def logic_waveforms(name, extra=()):
@@ -87,15 +120,25 @@ def steer():
     show("steps_toward", measure.steps_toward(steps, side))
 
 
+def deck_constant(data, name):
+    """A deck parameter that the deck wrote as a constant column of its waveform file."""
+    values = data[name]
+    if np.ptp(values) != 0:
+        raise MeasurementError(f"the {name} column is not constant")
+    return float(values[0])
+
+
 def settle():
-    data = logic_waveforms("settle")
-    _, p_mpp = pv.mpp(pv.photocurrent(parameter("light_uw")))
+    # the track rows set no light level, so the deck writes its own into the waveform file
+    data = logic_waveforms("settle", ["light_uw"])
+    light_uw = deck_constant(data, "light_uw")
+    iph = pv.photocurrent(light_uw)
+    _, p_mpp = pv.mpp(iph)
     release = measure.crossings(data["time"], data["pd"], 0.5 * parameter("vdd"), "fall")
     if release.size == 0:
         raise MeasurementError("PD is never released")
     # the last vote period before clock 100 after release
     stop = release[0] + 100 * CLOCK_S
-    iph = pv.photocurrent(parameter("light_uw"))
     track = measure.track_pct(data["time"], data["vcell"], pv.current(data["vcell"], iph), p_mpp, stop - VOTE_S, stop)
     codes = data["code"][np.searchsorted(data["time"], release[0] + CLOCK_S * np.arange(0, 101, 8))]
     print(f"* code every 8 clocks from release: {list(codes)}")

@@ -33,6 +33,11 @@ def current(volts, iph, slope=SLOPE_V, saturation=SATURATION_A, series=SERIES_OH
     return result if result.ndim else float(result)
 
 
+def conductance(volts, iph, step=1e-4):
+    """dI/dV of the cell at its terminal (negative: the current falls as the voltage rises)."""
+    return (current(volts + step, iph) - current(volts - step, iph)) / (2 * step)
+
+
 def mpp(iph, slope=SLOPE_V, saturation=SATURATION_A, series=SERIES_OHM):
     """(V_MPP, P_MPP) of the cell, found on its power curve."""
     if not iph > 0:
