@@ -101,7 +101,7 @@ Xabove_r above_r 0 0 vctrl_r vctrl_r above_b_r sky130_fd_sc_hd__buf_1
 
 .ic v(xdut.vin_core)={vmpp*1.06} v(vin_pin)={vmpp*1.06} v(cell)={vmpp*1.06} v(xdut_r.vin_core)={vmpp*1.06} v(vin_pin_r)={vmpp*1.06} v(cell_r)={vmpp*1.06}
 .save v(cell) v(above) v(phase) v(cell_r) v(above_r) v(phase_r)
-.tran 20n 96u 0 20n
+.tran 50n 96u 0 50n
 .control
 set num_threads=1
 run

@@ -7,7 +7,7 @@ TILLER settle: tracking within 100 clocks from four codes below the ideal MPP co
 .include lib/macro.inc
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .csparam light_uw={light_uw}
-.tran 20n 205u 0 20n
+.tran 50n 205u 0 50n
 .control
 set num_threads=1
 run

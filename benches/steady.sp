@@ -18,7 +18,7 @@ Bp_out p_out 0 v = {vdd}*i(vstore)
 .save @m.xdut.xselector.xmpass.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xselector.xmstarta.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xselector.xmstartb.msky130_fd_pr__pfet_01v8[id]
-.tran 20n 60u 0 20n
+.tran 50n 60u 0 50n
 .meas tran p_in_avg avg v(p_in) from=44u to=60u
 .meas tran p_out_avg avg v(p_out) from=44u to=60u
 .meas tran efficiency_pct param='100*p_out_avg/p_in_avg'

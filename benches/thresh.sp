@@ -77,7 +77,7 @@ Xabove above 0 0 vctrl vctrl above_b sky130_fd_sc_hd__buf_1
 
 .ic v(xdut.vin_core)={vmpp*1.06} v(vin_pin)={vmpp*1.06} v(cell)={vmpp*1.06}
 .save v(cell) v(above) v(phase)
-.tran 20n 96u 0 20n
+.tran 50n 96u 0 50n
 .control
 set num_threads=1
 run

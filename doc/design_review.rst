@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in
 hand. They worked concrete cases by hand and in small numerical models, and no circuit was
-simulated at that stage. A second reading of the plan added cases 12 to 16. The table keeps each
+simulated at that stage. A second reading of the plan added cases 12 to 16, and a review of the
+first transistor circuit added cases 17 to 32. The table keeps each
 fault in our own words, with what we did about it and the run or test that shows the fix. A run
 named here is a bench of ``signoff/tiller.toml`` at the corner given; "not built yet" means the
 part is listed in ``signoff/pending``.
@@ -130,3 +131,83 @@ part is listed in ``signoff/pending``.
      - Still open. The steer bench's low side starts from the lowest V_IN that the loaded code
        holds, and the rows that need a lower V_IN stay listed.
      - steer and wake benches, ``signoff/pending``
+   * - 17
+     - fatal
+     - V_REF fed both OTAs and took the parked C_S and R_F of both differentiators, so it rose by 0.6 to 2.7 mV in each blank and crept back during D_I's window; D_V then climbed at +5 to +25 mV/us where the true slope was negative.
+     - Nothing switched touches V_REF: the differentiators park on their own summing nodes, and V_REF comes from a flipped follower. It moves 3 uV at 20 uW and 18 uV at 100 uW inside the window, so the 5 uV aim is not met at 100 uW.
+     - sense (vref_excursion_uv, row sense_vref)
+   * - 18
+     - fatal
+     - A park node other than the summing node itself multiplies any difference between it and V_REF + V_OS by C_S/C_FB at every release.
+     - Each differentiator parks on its own summing node: the OTA closes on its input, its output is cut from the held node, C_FB and a hold capacitor keep the output.
+     - sense second run with 1 mV forced into D_I's park path (park_shift_mv, row sense_park): D_I moves by 1.0 mV
+   * - 19
+     - fatal
+     - Phase 1 ended at the CLK rise while the holds still tracked, so C_F left V_IN inside the sample.
+     - The holds track from 3.36 us and open at the CLK rise; phase 1 ends 100 ns later and phase 2 starts 30 ns after that.
+     - clock generator scratch run at three model corners; sense
+   * - 20
+     - fatal
+     - OTAs of about 2 MHz left D_I at a fraction of its value, and the bench measured only the light-load state.
+     - The stability bench measures every loop in four switch states at all corners (51 degrees or more). D_I still converges in about 16 pump cycles instead of 7, which is open.
+     - stability; sense (di_cycles_90); wake_decision
+   * - 21
+     - serious
+     - R_F C_FB of 0.3 to 0.4 us gave 25 to 43 degrees.
+     - R_F C_FB of 0.6 us for D_V and 1.2 us for D_I, measured in every state.
+     - stability_diff_v, stability_diff_i
+   * - 22
+     - fatal
+     - Offsets with the kit's constants were as large as the D_I signal and the comparator's as large as the divider outputs.
+     - The comparator now has a preamp of gain 3.5 and a 20 um2 StrongARM pair (2.4 mV sigma over 8 samples). The D_I path and the divider converters are still an order of magnitude over their share (design notes); threshold_mismatch stays open.
+     - comparator_offset_mismatch; threshold_mismatch
+   * - 23
+     - serious
+     - Neither divider had started by the first decision after wake-up.
+     - The divider runs its core at 200 nA of bias with a start-up device and converter bleeds; it starts in 28.6 us in its bench. In the wake runs divider V has not started by the first decision at 20 uW.
+     - divider_startup; wake_divider_v, wake_divider_i
+   * - 24
+     - serious
+     - The divider core had nine MOSFETs where the specification names seven and one resistor.
+     - Seven MOSFETs (Q1 to Q4, ME, MF, MIB) and the output resistor.
+     - divider bench
+   * - 25
+     - serious
+     - One rail section let about 2 mV of 1 MHz ripple reach the chain, which amplifies it about 22 times to D_I.
+     - Two RC sections (6 kohm and 3 kohm, each into 500 pF).
+     - ripple_shift
+   * - 26
+     - serious
+     - Headroom: the comparator's preamp pair had about 30 mV of V_SD at fast_hot, and the buffer output reached 0.1 V at slow_cold.
+     - The preamp pair's well is on the rail, giving 174 mV of V_SD at fast_hot; V_CM is 0.74 V at 0 C, leaving the buffer output 0.35 V at the highest V_IN.
+     - comparator_delay at fast_hot; stability operating points
+   * - 27
+     - serious
+     - The 'tool:' rows blamed signoff for time-reversal lines that came from the RTL's 1 ps precision, and a stand-in script judged the rows.
+     - mppt_ctrl at 1 ns precision; the stand-in is removed and signoff judges every whole-circuit run. No run of this design printed a reversal line.
+     - steer, settle, wake under signoff run
+   * - 28
+     - serious
+     - The settle post needed a light level that the track rows never set.
+     - The deck writes its own light level into its waveform file.
+     - track_typical
+   * - 29
+     - serious
+     - The sense post fitted V_IN across phase 1's charge sharing and read the curvature 2.5 times low.
+     - The slope comes from a fit of the undisturbed ramp only, and the curvature from the cell current, (dI/dV)(dV/dt)^2/I.
+     - sense rows; tests/test_measure.py (a ramp charged by the bench cell, with a charge-sharing tail)
+   * - 30
+     - serious
+     - CI took 65 minutes on 8 cores and about 290 CPU minutes for five benches.
+     - Well and gate capacitance in the pump, no step limit in the startup bench, cheaper comparator and divider benches, fewer saved nodes; the CPU time of each bench is in doc/ci-time.md, from the CI run.
+     - doc/ci-time.md
+   * - 31
+     - minor
+     - thresh stepped the code one way while V_IN and the dividers lagged by 13 to 20 us.
+     - Not fixed: the dividers settle in about 6 us, but D_I now lags by about 16 pump cycles, so the first step of each sweep is not settled.
+     - threshold
+   * - 32
+     - serious
+     - steady printed no efficiency (parameters in let lines) and stopped at t = 0 at 1.6 V.
+     - Power and current come from B-source probes and .meas lines, and the run starts from charged rails; it prints efficiency_pct and control_ua.
+     - efficiency, control_current

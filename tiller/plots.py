@@ -17,7 +17,7 @@ from .post import CODE_BITS  # noqa: E402
 
 
 def settle(folder, out):
-    names = ["vcell", "valid", "taken", "decision", "pd", *CODE_BITS]
+    names = ["vcell", "valid", "taken", "decision", "pd", *CODE_BITS, "light_uw"]
     data = measure.read_wrdata(folder / "settle.dat", names)
     code = measure.decode_code(np.array([data[bit] for bit in CODE_BITS]), 1.5)
     iph = pv.photocurrent(100)

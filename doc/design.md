@@ -6,73 +6,145 @@ At the maximum power point dP/dV = 0, which during a monotonic ramp of V_IN is t
 |dV_IN/V_IN| = |dI_IN/I_IN| (the simplified ripple-correlation condition of Shim et al., "Fully
 Integrated Low-Power Energy Harvesting System With Simplified Ripple Correlation Control for
 System-on-a-Chip Applications", section II.B, equation (3)). The pump takes charge from V_IN once
-every two clocks. For the other 3 us the cell charges C_IN and the flying capacitor, so V_IN ramps
-up while the cell current falls, and all of that current flows into capacitance:
-I_IN = C_TOT dV_IN/dt. The chain therefore senses the current without a resistor in the power path.
+every two clocks. For the rest of the pair the cell charges C_IN and the flying capacitor, so V_IN
+ramps up while the cell current falls, and all of that current flows into capacitance:
+I_IN = C_TOT dV_IN/dt. The chain therefore senses the current without a resistor in the power
+path.
 
-The signal levels below are the plan's linear-model values for D_V and D_I, and the divider
-outputs follow from the gains that the divider bench measured at typical (0.417 and 0.205).
+| stage | output |
+|---|---|
+| inverting buffer | 2 V_CM - V_IN |
+| D_V, tau_D1 = 2.5 us | V_REF + tau_D1 dV_IN/dt, a scaled copy of I_IN |
+| D_I, tau_D2 = 10 us | V_REF - tau_D1 tau_D2 d2V_IN/dt2, a scaled copy of dI_IN/dt |
+| divider V | K_V r_V with r_V = (V_DV - V_REF)/V_IN |
+| divider I | K_I r_I with r_I = (V_DI - V_REF)/(V_DV - V_REF) |
 
-| stage | output | at the MPP, 20 uW / 100 uW |
-|---|---|---|
-| inverting buffer | 2 V_CM - V_IN | |
-| D_V, tau_D1 = 5 us | V_REF + tau_D1 dV_IN/dt, a scaled copy of I_IN | +53 / +210 mV |
-| D_I, tau_D2 = 10 us | V_REF - tau_D1 tau_D2 d2V_IN/dt2, a scaled copy of dI_IN/dt | +5 / +64 mV |
-| divider V | 0.41 V x r_V, r_V = (V_DV - V_REF)/V_IN | 24 / 86 mV |
-| divider I | 0.205 V x r_I, r_I = (V_DI - V_REF)/(V_DV - V_REF) | 24 / 86 mV |
-
-The scale C_TOT cancels in r_I, and at the MPP r_I = (tau_D2/tau_D1) r_V = 2 r_V, so divider I
-runs at half the scale of divider V and the comparator sees equal outputs there. Above V_MPP the
-current falls faster than the voltage rises, divider I wins and the comparator says "above". A
-ratio error e moves the decision point by about e/(2 + V_MPP/A) of V_MPP (e/14.6 at 20 uW), so the
-dividers' gain errors are cheap and their offsets are not.
+The scale C_TOT cancels in r_I, and at the MPP r_I/tau_D2 = r_V/tau_D1, so K_V = 4 K_I makes the
+two divider outputs equal there. Above V_MPP the current falls faster than the voltage rises,
+divider I wins and the comparator says "above", which steps the code up (more C_F, lower V_IN).
+A ratio error e moves the decision point by about e/(2 + V_MPP/A) of V_MPP (e/14.6 at 20 uW).
 
 ## Timing
 
-One pump cycle is two clocks (4 us). t = 0 is the CLK rise that starts a pair. mppt_ctrl runs on
-CLK delayed by about 170 ns (`clk_ctrl`) and toggles `phase` at each of its falling edges, so
-phase is high from 1.2 to 3.2 us and steady across every CLK rise. The clock generator decodes
-everything else from CLK and phase with kit gates and poly-RC delays.
+One pump cycle is two clocks (4 us), and t = 0 is the CLK rise that starts a pair. mppt_ctrl runs
+on CLK delayed by about 170 ns and toggles `phase` at each of its falling edges, so phase is high
+from 1.17 to 3.17 us. The clock generator decodes the rest from CLK and phase with kit gates and
+poly-RC delays. The edges below are from a scratch run of the clock generator alone (models at
+tt, ss and ff, 1.5 V, typical resistors, phase from a source); they moved by less than 20 ns
+between the three.
 
-The edge times are from a scratch run of the clock generator at typical with the phase from a
-source, at 10 to 50 ns steps.
-
-| signal | high (us, typical) | what it does |
+| signal | high, us (typical) | what it does |
 |---|---|---|
-| sample | 0.00 to 0.09 | S/H of D_V, D_I and the filtered V_IN track |
-| ph2 | 0.12 to 1.00 | transfer: C_F stacked on V_IN into V_OUT |
-| ph1 | 1.04 to 4.00 | C_F from V_IN to ground |
-| blank1 | 0.09 to 1.22 | D_V input parked on V_REF (released inside the cell at about 1.85 us) |
-| blank2 | 0.09 to 3.2 | D_I input parked on V_REF |
-| strobe | 2.0 to 3.0 | the comparator evaluates at 2 us on the held levels of the last window |
+| ph2 | 0.13 to 1.01 | transfer: C_F stacked on V_IN into V_OUT |
+| ph1 | 1.17 to 4.10 | C_F from V_IN to ground; ends 100 ns after the holds open |
+| blank1 | 0.01 to 1.78 | D_V parked; released 0.6 us after phase rises, once the phase-1 charge sharing and the buffer have settled |
+| blank2 | 0.01 to 3.19 | D_I parked; released when phase falls |
+| sample | 3.36 to 4.005 | the holds of D_V, D_I and the filtered V_IN track, and open at the CLK rise |
+| strobe | 2.01 to 3.01 | the comparator decides at 2 us on the levels held at the last CLK rise |
 
-mppt_ctrl reads the latched decision at the fall of clk_ctrl that ends a high phase (3.2 us), and
-four decisions make a vote: three or four "above" step the code up, none or one step it down.
-The code moves at the next rise of clk_ctrl, before phase 2 starts.
+mppt_ctrl reads the latched decision at the fall of its clock that ends a high phase, and four
+decisions make a vote: three or four "above" step the code up, none or one step it down.
 
-## Blocks
+## Sensing chain
 
-| cell | what it is | current at typical, 1.5 V |
-|---|---|---|
-| bias | beta-multiplier subthreshold reference with start-up, five 100 nA sinks, V_REF from a 1 uA NMOS diode, V_CM from a PTAT current into poly | about 1.3 uA |
-| ota | two-stage Miller OTA, LVT PMOS input pair of 40 um2 a side | 0.8 to 1.0 uA each (AC deck) |
-| buffer, differentiator | OTA with kit poly resistors and MIM capacitors; the differentiator moves C_S and R_F onto V_REF while blanked | in the OTA |
-| sample | transmission gate, half-size dummies, 0.5 pF MIM hold capacitor | |
-| divider | two V-I converters that hold each end of a poly resistor at the input and its reference pin, feeding the PMOS translinear current divider of the reference paper (section II.C, equations (4) and (5)), each loop device in its own well | 0.25 to 0.6 uA each |
-| comparator | PMOS-input preamp on the analog rail, then a PMOS-input StrongARM with an SR latch | about 0.14 uA |
-| clockgen | kit gates and poly-RC delays, no divider | about 0.3 uA |
-| pump | 127 units of 4.72 pF cap_mim_m3_1 in seven binary segments, LVT PMOS on the V_IN side, per-segment drivers | 0.25 uA drive |
-| selector | V_OUT pass PMOS driven by a small comparator, cross-coupled pair for start-up, well switching | about 0.1 uA |
-| tiller | the top level: pad resistance, 2 nF C_IN (m3_1 and m3_2 stacked), the 10 kohm and 500 pF analog rail filter, the V_IN filter, the controller clock delay | |
+Each differentiator parks on its own summing node. While parked, the OTA closes on its own input,
+its output is cut from the held output node, and C_FB and a 0.5 pF hold capacitor keep that node
+where the window left it. The summing node follows the OTA input through R_S, which keeps the
+large C_S out of the unity-gain loop. At release the OTA output joins the held node again. Three
+details make that release clean, and each was found in a transient (see `doc/failures.md`):
 
-The per-block currents come from scratch runs of each block at typical (bias and OTA in an
-operating-point and AC deck, divider and comparator in the rcc_core threshold deck and the
-comparator bench, clock generator and pump from the pump designer's scratch decks). The
-whole-circuit control current is not measured yet.
+- The Miller capacitor of the OTA ends on the held output, not on the OTA output, so stage 1
+  already sits where the output returns to.
+- R_F is at most 3 Mohm. The poly's own capacitance (about 0.14 fF per kohm at w = 0.35 um) turns a
+  30 Mohm R_F into an RC line of about 130 us, so tau comes from C_S (1 pF for D_V, 3.3 pF for D_I).
+- The D_V park ends 0.6 us after phase rises, and its delay RC is emptied while phase is low, so
+  every cycle starts it from zero.
+
+| cell | tau | C_S | R_F | R_F C_FB | R_S | input R | OTA pair, mirror, C_C |
+|---|---|---|---|---|---|---|---|
+| D_V | 2.5 us | 1 pF | 2.5 Mohm | 0.6 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT, 7 x 7 um |
+| D_I | 10 us | 3.3 pF | 3 Mohm | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT, 20 x 20 um |
+
+The 1 mV forced into D_I's park path moves D_I by 1.0 mV at 20 and 100 uW (sense bench,
+typical), where a park off the summing node would multiply it by C_S/C_FB.
+
+## Signal levels
+
+From the sense bench at typical, with the pump at the code that holds the bench cell near V_MPP
+and the chain converged (last cycles of a 24-cycle run). The ideal D_V is tau_D1 times the
+fitted slope of V_IN, the ideal D_I comes from the cell current's slope and curvature.
+
+| light | D_V - V_REF | ideal | D_I - V_REF | ideal | D_V slope at D_I's release | ideal |
+|---|---|---|---|---|---|---|
+| 20 uW | 25.6 mV | 25.6 mV | 5.8 mV | 3.05 mV | -0.63 mV/us | -0.27 mV/us |
+| 100 uW | 104.3 mV | 100.4 mV | 41.6 mV | 59.7 mV | -3.29 mV/us | -3.90 mV/us |
+
+The 50 uW point has not been run in the sense bench. D_I reads 1.9 times its ideal at 20 uW and
+0.7 times at 100 uW, because D_V still carries a release transient of a few hundred uV/us when D_I
+is released, against a true slope of only 0.27 mV/us at 20 uW. D_I also takes about 16 pump
+cycles to reach 90% of its converged value, because every window restarts its loop from rest
+and the window is 0.8 us against a loop time constant of about 1.5 us.
+
+## Reference
+
+V_REF comes from an NMOS diode at 200 nA and is copied onto the V_REF line by a flipped follower
+with 1.2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
+shunts. A scratch deck with ideal bias currents put its output conductance at 110 to 200 uS at
+1 kHz (the plan aimed at 300 uS). V_REF is 0.43, 0.50 and 0.56 V at fast_hot, typical and
+slow_cold (startup bench), and it moves by 3 uV at 20 uW and 18 uV at 100 uW inside the sensed
+window (sense bench, typical).
+
+## Decision core
+
+Each divider has two V-I converters and the seven-MOSFET, one-resistor current divider of the
+reference paper (section II.C). A converter is a five-transistor amplifier that holds the top of a
+poly resistor at the input pin while the bottom sits on the reference pin, so the resistor carries
+only the difference. A 25 nA bleed keeps its pass device conducting at zero input and is taken off
+its copy again. In the core, Q1 carries I_NUM, Q2 the fixed 200 nA I_BIAS, Q3 I_DEN and Q4 (two
+copies of Q3) the output, so I_OUT = 2 I_NUM I_BIAS/I_DEN. The follower that the loop through y
+waits on carries the fixed I_BIAS, which keeps the loop stable over the whole input range.
+
+| divider | num | den | R_NUM | R_DEN | R_OUT | output at the 20 uW MPP |
+|---|---|---|---|---|---|---|
+| V | D_V - V_REF | V_IN | 2 Mohm | 5 Mohm (copy 1/2) | 1.7 Mohm | 104 mV |
+| I | D_I - V_REF | D_V - V_REF | 0.25 Mohm | 0.5 Mohm | 0.81 Mohm | 104 mV |
+
+Divider I's output resistor is 0.81 Mohm instead of the 1.06 Mohm of the ideal ratio, because the
+two dividers differed by 31% at the 20 uW MPP inputs (divider bench, typical). With it they agree
+within 0.6%.
+
+The comparator has a PMOS-input preamp with a gain of about 3.5 on the analog rail, an equalizer
+that clears its memory after each decision, and a PMOS-input StrongARM with an SR latch on V_CTRL.
+Its offset is found by bisection in its bench.
+
+## Offsets from the kit's matching constants
+
+The constants come from `models_global.spice` of the kit (sigma of a pair's threshold difference
+is the constant times sqrt(2/WL)): 3.36, 5.46, 5.86 and 10.89 mV um for nfet_01v8, nfet_01v8_lvt,
+pfet_01v8 and pfet_01v8_lvt. The signals are those at the 20 uW MPP.
+
+| contributor | devices | sigma | signal | share |
+|---|---|---|---|---|
+| D_I OTA | pair 40/2 LVT NMOS 0.86 mV, mirror 4/6 LVT PMOS 3.1 mV x 0.4 | 1.5 mV | 3.05 mV | 50% |
+| divider I numerator converter | pair 8/2 LVT NMOS 1.9 mV, loads 2/2 LVT PMOS 7.7 mV x about 0.9 | 7 mV | 3.05 mV | over 200% |
+| D_V OTA and divider V numerator | 2.7 and 3.5 mV; 1.9 and 7 mV | 8 mV | 25.6 mV | 30% |
+| comparator | measured over 8 samples | 2.4 mV | 100 mV | 2.4% |
+
+Only the comparator meets its 11%. The D_I path and both dividers are an order of magnitude off,
+so threshold_mismatch cannot pass with these sizes. The converters need loads of about 100 um2
+of standard-VT PMOS and larger signals, which is the next step after the chain converges.
+
+## Current budget
+
+The control current measured by the steady bench is the current that the selector passes into
+V_CTRL: 14.2 uA at typical and 1.6 V, against 13 uA. The analog part, from the cells' bias
+ratios, is about 8.7 uA (bias and V_REF 1.8, buffer 1.7, D_V 1.4, D_I 1.4, dividers 2.0,
+comparator 0.4); the rest is the clock generator, the pump drivers, the logic buffers and the
+selector, which have not been broken down yet.
 
 ## What is not working yet
 
-D_I does not follow tau_D1 tau_D2 d2V_IN/dt2: after three attempts it is off by tens of mV at the
-sample instant, because D_V is still settling from its release when D_I is released (see
-`doc/failures.md`). The dividers settle in 10 to 20 us instead of the 1.5 us that a fresh sample
-needs. Both are listed in `signoff/pending`, with every other row that is not met yet.
+The loop steps the right way from one side of V_MPP and not from the other, because D_I converges
+in about 16 pump cycles while the first vote comes after 8 and the thresh steps last 6. The
+threshold rows, the function rows, the wake decisions and the control current are listed in
+`signoff/pending` with their figures from the last whole run.

@@ -57,10 +57,7 @@ an ideal loop (linear estimate, not a run). Passing would take a time constant n
 released by 1.6 us, or about 2.5 uA in the D_V OTA. The parked R_F also pushes 10 to 40 nA into
 V_REF during the blank, which moves D_I by about 2.5 mV at 20 uW.
 
-The scheme changes next. We choose a longer phase 1, so that D_V has settled before D_I is
-released. It keeps every block of the specification, and it costs pump throughput, which the
-100 uW end has to win back with more charge per cycle (the same limit as review case 16). It is
-not built yet, and the sense rows stay listed.
+The scheme changed afterwards (the second chain below), keeping the 4 us pump cycle.
 
 ## Divider and comparator
 
@@ -146,3 +143,89 @@ not built yet, and the sense rows stay listed.
   starts from `uic`.
 - **The pump bench missed the worst top-plate excursion.** Its measure started at 1 us, after the
   restart transfer. Measured from 0, typical top_over_mv rose from 103 to 147 mV.
+
+## Sensing chain, second design
+
+Each entry names the run; "scratch" decks were run with plain ngspice on a copy of a signoff
+run's netlist, at typical.
+
+- **A 30 Mohm R_F for D_I gave 11% of the wanted D_I.** The poly's own capacitance is about
+  0.14 fF per kohm at w = 0.35 um, so the resistor was an RC line of about 130 us, and at every
+  park it emptied. R_F now stays at 3 Mohm or less and tau comes from C_S.
+- **The held D_V dropped by 30% at release (scratch, ideal buffer).** The OTA's Miller capacitor
+  sat on the OTA output, which the park drives to V_REF, so at release stage 1 had to swing with
+  it and pulled the held node down through the loop. The Miller capacitor now ends on the held
+  node (a `comp` pin of the OTA), and the release step fell to about 2 mV of 26.
+- **The held D_V followed D_I's summing node while parked.** D_I's 10 pF input capacitor was
+  larger than everything else on the floating node. C_S for D_I is now 3.3 pF behind 10 kohm, and
+  D_V has a 0.5 pF hold capacitor.
+- **D_V read a transient instead of the slope at D_I's release (scratch).** The buffer still
+  carried the phase-1 charge-sharing step, with a 1 mV tail, when D_V was released at 1.55 us.
+  The release moved to 0.6 us after phase rises.
+- **The D_V release time drifted from 1.8 to 1.56 us over eight cycles (clock generator
+  scratch).** Its RC was slower than the gap between phase pulses and never emptied. An NMOS now
+  empties it while phase is low.
+- **The parked loops had 20 to 38 degrees (stability bench).** With C_S on the OTA output in
+  unity gain, the second stage could not drive it. R_S between the summing node and the OTA input
+  takes C_S out of the loop; with 20 and 60 kohm and larger Miller capacitors every state has 51
+  degrees or more at all three corners. The cost is a gain error of R_S C_S/(R_F C_FB).
+- **Floating R_F at both ends while parked made D_I worse (sense, typical).** A floating RC line
+  does not keep its gradient, it evens out, and the line's charge stepped the summing node at
+  release. R_F is tied to the OTA output again.
+- **D_I converges in about 16 pump cycles (sense, typical).** Each window restarts the D_I loop
+  from rest, and with a 0.8 us window and a loop time constant of about 1.5 us a window moves it by
+  only 10 to 20% of the remaining error. This is open, and it is what the function, threshold and
+  wake rows miss by.
+- **D_I reads 1.9 times its value at 20 uW and 0.7 times at 100 uW (sense, typical).** After
+  three recorded attempts at the release schedule (D_I windows from 2.4, 2.8 and 3.19 us, each at
+  20 and 100 uW, scratch) the best was the present one. sense_di stays listed.
+- **The analog rail and the bias took 11 us to come up after a 1 us ramp at slow_cold, and V_REF's
+  40 pF another 10 us (startup).** V_REF has 20 pF now and is driven by a 1.2 uA follower.
+- **"Timestep too small" in a pump driver stopped a steer run at 88 us.** Gear integration cured
+  that run but stopped two others in the cell model and a gate, so it was taken out again. The
+  failing steer run passed once the chain changed; the cause is not found.
+
+## Divider, second design
+
+- **The nine-MOSFET core took 10 to 20 us to settle and did not start by the first decision.** It
+  ran at 3 to 7 nA. The second core runs its translinear loop at 200 nA of bias.
+- **The converter amplifier had 1.5 to 1.9 mV of systematic offset (scratch DC).** Its pass
+  device's V_SG differed from the amplifier's diode by about 75 mV, and the input pair saw it as a
+  drain-voltage difference. A pass device of the diode's size cut it to 0.05 mV at the design
+  current.
+- **The output oscillated at about 1 MHz (scratch).** With I_BIAS in Q1 the loop through y was
+  faster than the follower at low numerator currents. I_BIAS now runs in the follower device Q2,
+  which keeps that loop's speed fixed.
+- **The denominator converter oscillated by 400 mV peak to peak.** The 5 Mohm resistor and its
+  capacitance made a second low pole. Its compensation capacitor now runs from the pass gate to
+  the resistor end (Miller) instead of to the supply.
+- **Start-up took over 40 us.** From power-up y sits at vdda and only the numerator current walks
+  it down. A long PMOS pulls y down while b is at ground, and a 25 nA bleed keeps each converter
+  conducting at zero input.
+- **The translinear product was 40% high (scratch DC).** Q1 to Q4 at L = 1 um saw different
+  drain voltages. At L = 2 um the error is about 24%, the same in both dividers, and the
+  remaining 31% imbalance between the dividers is taken out by divider I's output resistor.
+
+## Comparator, second design
+
+These are from the comparator bench while it was built, at the corner given.
+
+- **A standard-VT StrongARM pair took 75 ns (typical).** Its gates sit near 0.4 V. An LVT pair
+  (W = 10, L = 2) fixed it.
+- **The preamp pair had 80 mV of V_SD at fast_hot with 50 mV inputs.** With its well on vdda
+  instead of its own source, the body effect raises V_SG by about 0.15 V, and V_SD is 174 mV or
+  more.
+- **Wrong decisions at fast_hot with 10, 2 and 1 ns step limits.** With a strong tail the decision
+  took about 2 ns inside the clock edge and the solver stepped across it. The tail is weak now and
+  the bench clock's edges come in 0.5 ns pieces.
+- **6.4 mV of trip shift one strobe after a 20 mV input.** The preamp's positive-feedback loads
+  saturated. An equalizer clears the preamp outputs after each decision, and the shift is 0.28 mV.
+- **The bench printed a stale delay after a failed measure.** Placeholder values now make a
+  missing measure fail the delay.
+
+## CI time
+
+- **A deck with only .meas lines had no place for `set num_threads=1`.** A control block with just
+  that line does not stop ngspice from running the deck's analysis, so steady, powerdown and
+  startup carry one. A `[spice] init` line in the configuration made every co-simulated run lose
+  its controller ("mismatched XSPICE/co-simulator input counts: 12/0") and was taken out.
