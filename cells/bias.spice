@@ -82,7 +82,7 @@ XRCM40 cm39 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * V_REF
 * The NMOS diode sets the level, since NMOS threshold spreads far less than LVT PMOS. A flipped
 * follower copies it onto the V_REF line at about 150 uS: XMf1r shifts the diode down by one V_SG,
-* XMf1 shifts it back up, and XMf2 shunts whatever the line gets beyond the 1.2 uA of XMip. The shunt
+* XMf1 shifts it back up, and XMf2 shunts whatever the line gets beyond the 2 uA of XMip. The shunt
 * gain is low on purpose (XRa), so that the 20 pF line stays the dominant pole.
 XM7 vrd vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 XM6 vrd vrd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2  $ gm/ID about 24, V_GS near 0.5 V
@@ -91,11 +91,11 @@ XMsg vg vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58
 XMf1 vref vg fa vref sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=5  $ five replicas at about five times the current
 XRa fa vss vss sky130_fd_pr__res_high_po w=0.35 l=550
 XMf2 vref fa vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=5.8 pd=48 ps=48  $ 1.5 uA at V_GS near 0.39 V
-XMip vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=12
+XMip vref vgp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20
 
 * decoupling
 * The kit MOSFET subcircuit ignores mult=, so m= sets the count here.
-XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=14  $ 20 pF, charged by XMip within 10 us of PD release
+XCref vss vref vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=14  $ 20 pF, charged by XMip within 7 us of PD release
 * V_CM only drives gates, so 1.4 pF is enough and it settles within 10 us of PD release
 XCcm vss vcm vss vss sky130_fd_pr__pfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 1.4 pF
 

@@ -17,7 +17,7 @@ XRf5 rf4 sum vss sky130_fd_pr__res_high_po w=0.35 l=200
 XCi vin sum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 XCf out sum sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
-Xamp vcm sum out out ibias vdda vss ota cc=6 rz=150 n2=4
+Xamp vcm sum out out ibias vdda vss ota cc=6 rz=150 n2=6
 
 * wire estimate
 Cw_out out vss 5f

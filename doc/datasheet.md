@@ -45,4 +45,53 @@ restarts, so that decision is not yet reliable (`signoff/pending`).
 
 ## Figures
 
-FIGURES_TABLE
+Figures of the CI run of COMMITREF (`signoff run signoff/tiller.toml` on a clean clone),
+from the schematic view with estimated wire loads; none is from an extracted layout, from the
+model or from silicon. A figure lists the corners in the order of the corners column. The
+specification's limits are in the limit column, and `signoff/pending` gives the reason for every
+row that is not met.
+
+| row | limit | figure | run | corners | view | status |
+|---|---|---|---|---|---|---|
+| function_typical | at least 3 | 20 uW: 0 from below, 4 from above; 100 uW: 0 and 4 | CI | typical | schematic | not met |
+| function_corners | at least 3 | typical as above; slow_cold 3, 1, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| track_typical | at least 93% | 99 | CI | typical | schematic | met |
+| track_corners | at least 90% | 99, 99.5, 99.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| threshold | -6 to 6% | typical: none (20 uW), -5.2% (50 uW), -2.5% (100 uW); fast_hot 50 uW: +0.6%; none in the other five | CI | typical, slow_cold, fast_hot | schematic | not met |
+| threshold_mismatch | -6 to 6% | -5.2 to +4.6% in 13 of 24 samples, none in 11 | CI | typical | schematic | not met |
+| ripple_shift | at most 2% | typical: none (20 uW), 10.9% (100 uW); none in the four corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_time | at most 50 us | 38.2, 38.3, 38.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| wake_decision | at least 1 | wrong in 5 of 12 runs: 4 of the 6 from below, 1 of the 6 from above | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_divider_v | at least 1 | not started in 5 of 12 runs, all at 20 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_divider_i | at least 1 | not started in 2 of 12 runs, slow_cold at 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| efficiency | at least 45% | 53.1, 58.8, 46.5 | CI | typical, slow_cold, fast_hot | schematic | met |
+| control_current | at most 13 uA | 15.2 | CI | typical | schematic | not met |
+| stability_buffer | at least 45 deg | 65.3 to 101, 65.5 to 78.5, 64.2 to 72.6 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_v | at least 45 deg | 61.4 to 102, 51.7 to 79.2, 61.1 to 105 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_i | at least 45 deg | 54.7 to 79.1, 47.9 to 75.3, 51.9 to 79.8 | CI | typical, slow_cold, fast_hot | schematic | met |
+| startup_bias | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
+| startup_selector | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
+| model_accuracy | at least 95% | not built |  |  |  | not built |
+| model_agreement | at most 2% | not built |  |  |  | not built |
+| logic_bench | at most 0 | not built |  |  |  | not built |
+| logic_checks | at least 1000 | not built |  |  |  | not built |
+| logic_reset | at most 0 | not built |  |  |  | not built |
+| flow_violations | at most 0 | not built |  |  |  | not built |
+| flow_setup | at least 0 ns | not built |  |  |  | not built |
+| flow_hold | at least 0 ns | not built |  |  |  | not built |
+| sense_dv | -5 to 5% | -0.0952 to 4.72, 21.4 to 24, -19.5 to -13.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_di | -35 to 35% | -34.8 to 91.2, -238 to -197, -45.1 to -18.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_vref | at most 5 uV | 3.02 to 17.9, 1.95 to 8.7, 3.63 to 40.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_park | 0.8 to 1.2 mV | 1.01, 1.08 to 1.92, 0.964 to 1.28 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_transfer | -5 to 5% | 38.5, 37.4, 42.1 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_settle | at most 4000 ns | 6021, 6821, 5421 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_startup | at most 30 us | 28.6, 999, 16.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| pump_top_plate | at most 200 mV | 138, 120, 151 | CI | typical, slow_cold, fast_hot | schematic | met |
+| pump_device_voltage | at most 1.95 V | 1.68, 1.58, 1.8 | CI | typical, slow_cold, fast_hot | schematic | met |
+| comparator_offset | -1.75 to 1.75 mV | 0.00977, -0.00977 to 0.00977, -0.00977 | CI | typical, slow_cold, fast_hot | schematic | met |
+| comparator_offset_mismatch | -11 to 11 mV | -5.46 to 3.1 | CI | typical | schematic | met |
+| comparator_delay | at most 100 ns | 11.2, 20.7, 7.41 | CI | typical, slow_cold, fast_hot | schematic | met |
+
+Power-down current at 70 C (stretch row, gates nothing): 592, 1327 and 4083 nA against 50 nA at
+typical, slow_cold and fast_hot process.
+Area has not been reported yet.

@@ -62,7 +62,7 @@ details make that release clean, and each was found in a transient (see `doc/fai
 
 | cell | tau | C_S | R_F | R_F C_FB | R_S | input R | OTA pair, mirror, C_C |
 |---|---|---|---|---|---|---|---|
-| D_V | 2.5 us | 1 pF | 2.5 Mohm | 0.6 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT, 7 x 7 um |
+| D_V | 2.5 us | 1 pF | 2.5 Mohm | 0.6 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT, 6 x 6 um |
 | D_I | 10 us | 3.3 pF | 3 Mohm | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT, 20 x 20 um |
 
 The 1 mV forced into D_I's park path moves D_I by 1.0 mV at 20 and 100 uW (sense bench,
@@ -88,7 +88,7 @@ and the window is 0.8 us against a loop time constant of about 1.5 us.
 ## Reference
 
 V_REF comes from an NMOS diode at 200 nA and is copied onto the V_REF line by a flipped follower
-with 1.2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
+with 2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
 shunts. A scratch deck with ideal bias currents put its output conductance at 110 to 200 uS at
 1 kHz (the plan aimed at 300 uS). V_REF is 0.43, 0.50 and 0.56 V at fast_hot, typical and
 slow_cold (startup bench), and it moves by 3 uV at 20 uW and 18 uV at 100 uW inside the sensed
@@ -137,14 +137,16 @@ of standard-VT PMOS and larger signals, which is the next step after the chain c
 ## Current budget
 
 The control current measured by the steady bench is the current that the selector passes into
-V_CTRL: 14.2 uA at typical and 1.6 V, against 13 uA. The analog part, from the cells' bias
-ratios, is about 8.7 uA (bias and V_REF 1.8, buffer 1.7, D_V 1.4, D_I 1.4, dividers 2.0,
+V_CTRL: 15.2 uA at typical and 1.6 V, against 13 uA (CI run). The analog part, from the cells' bias
+ratios, is about 10 uA (bias and V_REF 2.6, buffer 2.3, D_V 1.4, D_I 1.4, dividers 2.0,
 comparator 0.4); the rest is the clock generator, the pump drivers, the logic buffers and the
 selector, which have not been broken down yet.
 
 ## What is not working yet
 
 The loop steps the right way from one side of V_MPP and not from the other, because D_I converges
-in about 16 pump cycles while the first vote comes after 8 and the thresh steps last 6. The
-threshold rows, the function rows, the wake decisions and the control current are listed in
-`signoff/pending` with their figures from the last whole run.
+in about 16 pump cycles, while the first vote comes about 6 cycles after the pump restarts and a
+thresh step lasts 6. The threshold rows, the function rows, the wake decisions and the control
+current are listed in `signoff/pending` with their figures from the CI run. The next step is a D_I
+loop that keeps its state through the park, so that each window continues the last one instead of
+restarting from rest, and then the converter offsets.
