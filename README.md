@@ -32,7 +32,7 @@ not reliable yet, and the threshold is not found at every light level.
 
 ## Results
 
-Figures of the CI run of COMMITREF on a clean clone (`bash .ci/run`, which runs
+Figures of the CI run of commit 3264a43 on a clean clone (`bash .ci/run`, which runs
 `signoff run signoff/tiller.toml`), from the schematic view with estimated wire loads. A figure
 lists the corners in the order of the corners column; where a row has several light levels or
 sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, and this run ends in

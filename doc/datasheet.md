@@ -45,7 +45,7 @@ restarts, so that decision is not yet reliable (`signoff/pending`).
 
 ## Figures
 
-Figures of the CI run of COMMITREF (`signoff run signoff/tiller.toml` on a clean clone),
+Figures of the CI run of commit 3264a43 (`signoff run signoff/tiller.toml` on a clean clone),
 from the schematic view with estimated wire loads; none is from an extracted layout, from the
 model or from silicon. A figure lists the corners in the order of the corners column. The
 specification's limits are in the limit column, and `signoff/pending` gives the reason for every

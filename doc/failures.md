@@ -181,6 +181,11 @@ run's netlist, at typical.
   20 and 100 uW, scratch) the best was the present one. sense_di stays listed.
 - **The analog rail and the bias took 11 us to come up after a 1 us ramp at slow_cold, and V_REF's
   40 pF another 10 us (startup).** V_REF has 20 pF now and is driven by a 1.2 uA follower.
+- **Cutting control current broke D_I (whole signoff run).** The buffer's second stage at 1.2 uA
+  instead of 1.8, the V_REF follower at 1.2 uA instead of 2 and a 7 um Miller capacitor for D_V
+  (to keep 45 degrees) turned D_I to -1.2 mV against +3.05 mV at 20 uW and -3.6 mV against
+  +59.7 mV at 100 uW. The slower buffer and D_V left a release transient larger than the slope.
+  The currents went back, and control_current stays listed at 15.2 uA.
 - **"Timestep too small" in a pump driver stopped a steer run at 88 us.** Gear integration cured
   that run but stopped two others in the cell model and a gate, so it was taken out again. The
   failing steer run passed once the chain changed; the cause is not found.
