@@ -66,12 +66,12 @@ details make that release clean, and each was found in a transient (see `doc/fai
 | D_I | 10 us | 3.3 pF | 3 Mohm | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT, 20 x 20 um |
 
 The 1 mV forced into D_I's park path moves D_I by 1.0 mV at 20 and 100 uW (sense bench,
-typical), where a park off the summing node would multiply it by C_S/C_FB.
+typical, CI run), where a park off the summing node would multiply it by C_S/C_FB.
 
 ## Signal levels
 
-From the sense bench at typical, with the pump at the code that holds the bench cell near V_MPP
-and the chain converged (last cycles of a 24-cycle run). The ideal D_V is tau_D1 times the
+From the sense bench at typical in the CI run, with the pump at the code that holds the bench
+cell near V_MPP and the last cycles of a 24-cycle run. The ideal D_V is tau_D1 times the
 fitted slope of V_IN, the ideal D_I comes from the cell current's slope and curvature.
 
 | light | D_V - V_REF | ideal | D_I - V_REF | ideal | D_V slope at D_I's release | ideal |
@@ -91,8 +91,8 @@ V_REF comes from an NMOS diode at 200 nA and is copied onto the V_REF line by a 
 with 2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
 shunts. A scratch deck with ideal bias currents put its output conductance at 110 to 200 uS at
 1 kHz (the plan aimed at 300 uS). V_REF is 0.43, 0.50 and 0.56 V at fast_hot, typical and
-slow_cold (startup bench), and it moves by 3 uV at 20 uW and 18 uV at 100 uW inside the sensed
-window (sense bench, typical).
+slow_cold (startup bench, signoff sim of this design), and it moves by 3 uV at 20 uW and 18 uV at
+100 uW inside the sensed window (sense bench, typical, CI run).
 
 ## Decision core
 
