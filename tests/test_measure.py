@@ -254,3 +254,11 @@ def test_cycles_to_settle_counts_from_one():
         measure.cycles_to_settle(rising[:4])
     with pytest.raises(MeasurementError):
         measure.cycles_to_settle(np.zeros(10))
+
+
+def test_deck_constant_reads_a_constant_column_only():
+    from tiller import post
+    time = np.linspace(0, 1e-6, 5)
+    assert post.deck_constant({"time": time, "light_uw": np.full(5, 100.0)}, "light_uw") == 100.0
+    with pytest.raises(MeasurementError):
+        post.deck_constant({"time": time, "light_uw": np.array([100.0, 100.0, 20.0, 100.0, 100.0])}, "light_uw")
