@@ -40,7 +40,7 @@ which connect to `mppt_ctrl` beside it.
 
 In power-down the code is held, the pump is parked with both phases off, and both
 differentiators are parked. The first valid decision comes 38.1 to 38.3 us after PD falls in the
-wake runs at all three corners, but D_I needs about 16 pump cycles to converge after the pump
+wake runs of the CI run at all three corners, but D_I needs about 16 pump cycles to converge after the pump
 restarts, so that decision is not yet reliable (`signoff/pending`).
 
 ## Figures

@@ -110,8 +110,9 @@ waits on carries the fixed I_BIAS, which keeps the loop stable over the whole in
 | I | D_I - V_REF | D_V - V_REF | 0.25 Mohm | 0.5 Mohm | 0.81 Mohm | 104 mV |
 
 Divider I's output resistor is 0.81 Mohm instead of the 1.06 Mohm of the ideal ratio, because the
-two dividers differed by 31% at the 20 uW MPP inputs (divider bench, typical). With it they agree
-within 0.6%.
+two dividers differed by 31% at the 20 uW MPP inputs (divider bench, typical, signoff sim before
+the change). With it they agree within 0.6%, and both give 104 mV there (divider bench, typical,
+CI run).
 
 The comparator has a PMOS-input preamp with a gain of about 3.5 on the analog rail, an equalizer
 that clears its memory after each decision, and a PMOS-input StrongARM with an SR latch on V_CTRL.
@@ -128,7 +129,7 @@ pfet_01v8 and pfet_01v8_lvt. The signals are those at the 20 uW MPP.
 | D_I OTA | pair 40/2 LVT NMOS 0.86 mV, mirror 4/6 LVT PMOS 3.1 mV x 0.4 | 1.5 mV | 3.05 mV | 50% |
 | divider I numerator converter | pair 8/2 LVT NMOS 1.9 mV, loads 2/2 LVT PMOS 7.7 mV x about 0.9 | 7 mV | 3.05 mV | over 200% |
 | D_V OTA and divider V numerator | 2.7 and 3.5 mV; 1.9 and 7 mV | 8 mV | 25.6 mV | 30% |
-| comparator | measured over 8 samples | 2.4 mV | 100 mV | 2.4% |
+| comparator | measured over 8 samples (comparator bench, CI run) | 2.4 mV | 100 mV | 2.4% |
 
 Only the comparator meets its 11%. The D_I path and both dividers are an order of magnitude off,
 so threshold_mismatch cannot pass with these sizes. The converters need loads of about 100 um2
