@@ -16,41 +16,42 @@ Vpd pd_src 0 0
 Vpump_en pump_en_src 0 {vdd}
 * pair phase as mppt_ctrl drives it: toggled 170 ns after every CLK fall
 Vphase phase_src 0 pulse(0 {vdd} 2.18u 10n 10n 1.99u 4u)
-* code steps of 24 us
+* code steps of 24 us after a 41.2 us first step, 200 ns after a pair's CLK rise as mppt_ctrl
+* moves the code, so that no step falls inside a sensed window
 Vcode0 code_src0 0 pwl(0 {bit(code_step0,0)*vdd}
-+ 24u {bit(code_step0,0)*vdd} 24.01u {bit(code_step1,0)*vdd}
-+ 48u {bit(code_step1,0)*vdd} 48.01u {bit(code_step2,0)*vdd}
-+ 72u {bit(code_step2,0)*vdd} 72.01u {bit(code_step3,0)*vdd}
++ 41.2u {bit(code_step0,0)*vdd} 41.21u {bit(code_step1,0)*vdd}
++ 65.2u {bit(code_step1,0)*vdd} 65.21u {bit(code_step2,0)*vdd}
++ 89.2u {bit(code_step2,0)*vdd} 89.21u {bit(code_step3,0)*vdd}
 + )
 Vcode1 code_src1 0 pwl(0 {bit(code_step0,1)*vdd}
-+ 24u {bit(code_step0,1)*vdd} 24.01u {bit(code_step1,1)*vdd}
-+ 48u {bit(code_step1,1)*vdd} 48.01u {bit(code_step2,1)*vdd}
-+ 72u {bit(code_step2,1)*vdd} 72.01u {bit(code_step3,1)*vdd}
++ 41.2u {bit(code_step0,1)*vdd} 41.21u {bit(code_step1,1)*vdd}
++ 65.2u {bit(code_step1,1)*vdd} 65.21u {bit(code_step2,1)*vdd}
++ 89.2u {bit(code_step2,1)*vdd} 89.21u {bit(code_step3,1)*vdd}
 + )
 Vcode2 code_src2 0 pwl(0 {bit(code_step0,2)*vdd}
-+ 24u {bit(code_step0,2)*vdd} 24.01u {bit(code_step1,2)*vdd}
-+ 48u {bit(code_step1,2)*vdd} 48.01u {bit(code_step2,2)*vdd}
-+ 72u {bit(code_step2,2)*vdd} 72.01u {bit(code_step3,2)*vdd}
++ 41.2u {bit(code_step0,2)*vdd} 41.21u {bit(code_step1,2)*vdd}
++ 65.2u {bit(code_step1,2)*vdd} 65.21u {bit(code_step2,2)*vdd}
++ 89.2u {bit(code_step2,2)*vdd} 89.21u {bit(code_step3,2)*vdd}
 + )
 Vcode3 code_src3 0 pwl(0 {bit(code_step0,3)*vdd}
-+ 24u {bit(code_step0,3)*vdd} 24.01u {bit(code_step1,3)*vdd}
-+ 48u {bit(code_step1,3)*vdd} 48.01u {bit(code_step2,3)*vdd}
-+ 72u {bit(code_step2,3)*vdd} 72.01u {bit(code_step3,3)*vdd}
++ 41.2u {bit(code_step0,3)*vdd} 41.21u {bit(code_step1,3)*vdd}
++ 65.2u {bit(code_step1,3)*vdd} 65.21u {bit(code_step2,3)*vdd}
++ 89.2u {bit(code_step2,3)*vdd} 89.21u {bit(code_step3,3)*vdd}
 + )
 Vcode4 code_src4 0 pwl(0 {bit(code_step0,4)*vdd}
-+ 24u {bit(code_step0,4)*vdd} 24.01u {bit(code_step1,4)*vdd}
-+ 48u {bit(code_step1,4)*vdd} 48.01u {bit(code_step2,4)*vdd}
-+ 72u {bit(code_step2,4)*vdd} 72.01u {bit(code_step3,4)*vdd}
++ 41.2u {bit(code_step0,4)*vdd} 41.21u {bit(code_step1,4)*vdd}
++ 65.2u {bit(code_step1,4)*vdd} 65.21u {bit(code_step2,4)*vdd}
++ 89.2u {bit(code_step2,4)*vdd} 89.21u {bit(code_step3,4)*vdd}
 + )
 Vcode5 code_src5 0 pwl(0 {bit(code_step0,5)*vdd}
-+ 24u {bit(code_step0,5)*vdd} 24.01u {bit(code_step1,5)*vdd}
-+ 48u {bit(code_step1,5)*vdd} 48.01u {bit(code_step2,5)*vdd}
-+ 72u {bit(code_step2,5)*vdd} 72.01u {bit(code_step3,5)*vdd}
++ 41.2u {bit(code_step0,5)*vdd} 41.21u {bit(code_step1,5)*vdd}
++ 65.2u {bit(code_step1,5)*vdd} 65.21u {bit(code_step2,5)*vdd}
++ 89.2u {bit(code_step2,5)*vdd} 89.21u {bit(code_step3,5)*vdd}
 + )
 Vcode6 code_src6 0 pwl(0 {bit(code_step0,6)*vdd}
-+ 24u {bit(code_step0,6)*vdd} 24.01u {bit(code_step1,6)*vdd}
-+ 48u {bit(code_step1,6)*vdd} 48.01u {bit(code_step2,6)*vdd}
-+ 72u {bit(code_step2,6)*vdd} 72.01u {bit(code_step3,6)*vdd}
++ 41.2u {bit(code_step0,6)*vdd} 41.21u {bit(code_step1,6)*vdd}
++ 65.2u {bit(code_step1,6)*vdd} 65.21u {bit(code_step2,6)*vdd}
++ 89.2u {bit(code_step2,6)*vdd} 89.21u {bit(code_step3,6)*vdd}
 + )
 
 * cell, storage and clock
@@ -77,7 +78,7 @@ Xabove above 0 0 vctrl vctrl above_b sky130_fd_sc_hd__buf_1
 
 .ic v(xdut.vin_core)={vmpp*1.06} v(vin_pin)={vmpp*1.06} v(cell)={vmpp*1.06}
 .save v(cell) v(above) v(phase)
-.tran 50n 96u 0 50n
+.tran 50n 113.2u 0 50n
 .control
 set num_threads=1
 run

@@ -5,14 +5,14 @@
 // flying-capacitor code up, none or one step it down, two hold it. The code moves at the next
 // rising edge, which starts a pair just before the transfer, and it saturates at 1 and 127.
 // Power-down holds the code; on release the pump restarts after 4 clocks and decisions count
-// from 16 clocks on.
+// from 20 clocks on, once D_I has converged over the pump's first cycles.
 
 `timescale 1ns / 1ns
 
 module mppt_ctrl #(
     parameter int unsigned RESET_CODE = 48,
     parameter int unsigned PUMP_DELAY = 4,
-    parameter int unsigned VALID_DELAY = 16
+    parameter int unsigned VALID_DELAY = 20
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -171,12 +171,13 @@ def decisions(time, phase, above, vdd):
     return captures, np.interp(captures, time, above) > 0.5 * vdd
 
 
-def code_sweep(data, vdd, steps, step_s, settle_s):
-    """(cycle-mean V_IN, share of "above") for each code step, after it has settled."""
+def code_sweep(data, vdd, steps, step_s, settle_s, lead_s=0.0):
+    """(cycle-mean V_IN, share of "above") for each code step, after it has settled. The first
+    step is lead_s longer than the others."""
     captures, above = decisions(data["time"], data["phase"], data["above"], vdd)
     v_in, share = [], []
     for step in range(steps):
-        start, stop = step * step_s + settle_s, (step + 1) * step_s
+        start, stop = lead_s + step * step_s + settle_s, lead_s + (step + 1) * step_s
         inside = (captures > start) & (captures <= stop)
         if np.count_nonzero(inside) < 2:
             raise MeasurementError(f"step {step} holds {np.count_nonzero(inside)} decisions")
@@ -186,13 +187,14 @@ def code_sweep(data, vdd, steps, step_s, settle_s):
     return np.array(v_in), np.array(share)
 
 
-STEPS, STEP_S, SETTLE_S = 4, 24e-6, 12e-6
+# the decks step the code 200 ns after a pair's CLK rise: at 41.2, 65.2 and 89.2 us
+STEPS, STEP_S, SETTLE_S, LEAD_S = 4, 24e-6, 12e-6, 17.2e-6
 
 
 def swept_threshold(data, label=""):
     """Threshold of one macro in a code sweep, as V_IN, with its points printed as comments."""
     v_mpp, _ = pv.mpp(pv.photocurrent(parameter("light_uw")))
-    v_in, share = code_sweep(data, parameter("vdd"), STEPS, STEP_S, SETTLE_S)
+    v_in, share = code_sweep(data, parameter("vdd"), STEPS, STEP_S, SETTLE_S, LEAD_S)
     for volts, part in zip(v_in, share):
         print(f"* {label}V_IN {volts:.4f} V ({measure.error_pct(volts, v_mpp):+.2f}%), above in {part:.2f} of decisions")
     return measure.threshold(v_in, share), v_mpp

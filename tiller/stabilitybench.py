@@ -40,8 +40,8 @@ Rsample sample_src sample 1k
 
 * chain with its sample-and-holds and the divider inputs
 Xbuf vin vcm vbuf ib_buf vdda 0 buffer
-Xdv vbuf dv park_v vref ib_dv vdda 0 differentiator DVPARAMS
-Xdi dv di park_i vref ib_di vdda 0 differentiator DIPARAMS
+Xdv vbuf dv dv_drive DVCOMP park_v vref ib_dv vdda 0 differentiator DVPARAMS
+Xdi dv di di_drive DICOMP park_i vref ib_di vdda 0 differentiator DIPARAMS
 Xshv dv dvh sample vdda 0 sample
 Xshi di dih sample vdda 0 sample
 Cdvh dvh 0 50f
@@ -54,10 +54,10 @@ XRpb xbuf.xamp.od probe_b 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
 Vpb vbuf probe_b dc 0 ac 0
 Ipb 0 probe_b dc 0 ac 0
 XRpv xdv.xamp.od probe_v 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-Vpv xdv.o probe_v dc 0 ac 0
+Vpv dv_drive probe_v dc 0 ac 0
 Ipv 0 probe_v dc 0 ac 0
 XRpi xdi.xamp.od probe_i 0 sky130_fd_pr__res_high_po w=0.35 l=0.5
-Vpi xdi.o probe_i dc 0 ac 0
+Vpi di_drive probe_i dc 0 ac 0
 Ipi 0 probe_i dc 0 ac 0
 
 .control
@@ -70,7 +70,7 @@ let vctrl_v = v(vctrl)
 set vdd_s = "$&vctrl_v"
 '''
 
-LOOPS = [("buffer", "b", "vbuf"), ("diff_v", "v", "xdv.o"), ("diff_i", "i", "xdi.o")]
+LOOPS = [("buffer", "b", "vbuf"), ("diff_v", "v", "dv_drive"), ("diff_i", "i", "di_drive")]
 
 STATES = [("both parked", 1, 1, 0),
           ("D_V sensing, D_I parked", 0, 1, 0),
@@ -79,20 +79,34 @@ STATES = [("both parked", 1, 1, 0),
 
 
 def chain_parameters():
-    """The differentiator parameters of the top level, so that the bench measures the same loops."""
+    """The differentiator parameters and Miller-capacitor wiring of the top level, so that the
+    bench measures the same loops. Ports: in out drive comp park vref ibias vdda vss."""
     top = (ROOT / "cells" / "tiller.spice").read_text()
     found = {}
     for name in ("dv", "di"):
-        match = re.search(rf"^X{name} .* differentiator (.*)$", top, flags=re.M)
+        match = re.search(rf"^X{name} (.*) differentiator (.*)$", top, flags=re.M)
         if not match:
             raise SystemExit(f"cells/tiller.spice has no X{name} differentiator")
-        found[name] = match.group(1).strip()
+        ports = match.group(1).split()
+        if len(ports) != 9:
+            raise SystemExit(f"X{name} in cells/tiller.spice has {len(ports)} ports, not 9")
+        out, drive, comp = ports[1], ports[2], ports[3]
+        if comp == out:
+            found[name + "comp"] = name
+        elif comp == drive:
+            found[name + "comp"] = name + "_drive"
+        else:
+            raise SystemExit(f"X{name}'s Miller capacitor ends on {comp}, neither its output nor drive")
+        found[name] = match.group(2).strip()
     return found
 
 
 def deck():
     parameters = chain_parameters()
-    lines = [HEAD.replace("DVPARAMS", parameters["dv"]).replace("DIPARAMS", parameters["di"]).rstrip("\n")]
+    head = HEAD
+    for key in ("dv", "di"):
+        head = head.replace(key.upper() + "PARAMS", parameters[key]).replace(key.upper() + "COMP", parameters[key + "comp"])
+    lines = [head.rstrip("\n")]
     plot = 0
     for label, park_v, park_i, sample in STATES:
         lines += ["", f"* {label}",
