@@ -34,3 +34,13 @@ def test_user_time_needs_its_line(tmp_path):
     report.write_text("Command terminated by signal 9\n")
     with pytest.raises(citime.TimingError):
         citime.user_seconds(report)
+
+
+def test_a_linked_controller_rebuilt_later_does_not_count(tmp_path):
+    run_folder(tmp_path, "steer", "typical", "Note: Simulation executed from .control section\n", 90)
+    build = tmp_path / "mppt_ctrl.vvp"
+    build.write_text("compiled\n")
+    os.utime(build, (5000, 5000))
+    (tmp_path / "spec" / "steer" / "typical" / "cosim1").symlink_to(build)
+    found, _ = citime.runs(tmp_path)
+    assert found["steer"] == [90.0]

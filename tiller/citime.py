@@ -29,7 +29,8 @@ def runs(root):
         if not any(mark in text for mark in ("Note: Simulation executed", "Total elapsed time", "rror")):
             unfinished.append(folder)
             continue
-        last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file())
+        # a co-simulated run links the compiled controller, whose time is the build's, not the run's
+        last = max(path.stat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink())
         found[folder.parent.name].append(last - command.stat().st_mtime)
     return found, unfinished
 

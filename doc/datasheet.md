@@ -35,8 +35,8 @@ which connect to `mppt_ctrl` beside it.
 | bias and reference start | at once |
 | PD passes the two-flop synchroniser | 2 clocks |
 | pump enabled | 2 + 4 clocks |
-| VALID rises, decisions counted | 2 + 16 clocks, about 36 us |
-| first code update | 4 decisions later, about 52 us |
+| VALID rises, decisions counted | 2 + 20 clocks, about 44 us |
+| first code update | 4 decisions later, about 60 us |
 
 In power-down the code is held, the pump is parked with both phases off, and both
 differentiators are parked. The first valid decision comes 38.1 to 38.3 us after PD falls in the

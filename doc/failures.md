@@ -190,6 +190,47 @@ run's netlist, at typical.
   that run but stopped two others in the cell model and a gate, so it was taken out again. The
   failing steer run passed once the chain changed; the cause is not found.
 
+## Sensing chain, third pass
+
+"Scratch" decks were run with plain ngspice on a copy of a signoff run's netlist, at typical;
+"sense" is `signoff sim ... sense --corner typical`.
+
+- **D_I converged over 16 pump cycles because its OTA was slow, not because of its window
+  (scratch).** With the 20 x 20 um Miller capacitor on the held node the D_I loop crossed over
+  near 0.9 MHz. The capacitor now ends on the OTA output (the differentiator's `drive` and
+  `comp` ports) and is 8 x 8 um; D_V keeps it on the held node. D_I reaches 90% in 9 to 10 cycles
+  (sense) and the D_I loop has 53 degrees at typical and 48 at fast_hot (stability).
+- **D_I read about 0.23 D_V on top of its signal (scratch, 20, 50 and 100 uW).** A fit of D_I
+  against D_V and the true slope over the three light levels gave a gain of 0.28 on the signal and
+  0.23 on D_V. The cause was R_F's own poly capacitance (about 0.14 fF/um), charged from the held
+  output while parked and dumped into the summing node at release. R_F is now xhigh_po, 7.5 times
+  shorter for the same resistance, and D_V's slope at D_I's release went from -0.62 to
+  -0.23 mV/us against -0.27 ideal at 20 uW (sense).
+- **The park and output switches overlapped for a few ns at each edge (scratch).** Both were
+  driven from one inverter pair, so the OTA output briefly drove the held node and its own input
+  at once. A poly-RC delay and four kit gates now drive them break-before-make.
+- **A kit delay cell (dlygate4sd3_1) printed "Fatal" model lines at slow_cold.** It was dropped
+  for the poly-RC delay above.
+- **Doubling tau_D2 made D_I worse (scratch).** D_I fell further behind its ideal value, because
+  the loop's feedback factor at release falls with it.
+- **The threshold sweeps stepped the code inside the sensed window (thresh, scratch).** The deck
+  moved the code in the middle of phase 1, and D_I jumped by up to 440 mV. The steps now fall
+  200 ns after a pair's CLK rise, as mppt_ctrl moves the code, with a 17.2 us lead-in before the
+  first.
+- **The first decisions after wake followed D_I's start-up (wake, steer).** VALID now rises 20
+  clocks after the synchroniser instead of 16.
+- **The xhigh_po model overflowed at the operating point in 11 runs of one whole signoff run
+  ("out of range for ^": settle at slow_cold and ten thresh mismatch samples).** Its voltage
+  coefficient takes a power of the voltage across floating poly nodes. A shunt of 10 Tohm on every
+  node (`rshunt=1e13`) cured all 11, re-run as operating points in scratch, and it is set in the
+  signoff configuration. With 1 Tohm instead, steady at slow_cold stopped at 29 us with "Timestep
+  too small" in the selector's gate (`signoff sim`), and the same deck ran with 0.1 and 10 Tohm
+  (scratch), so that value was a numerical accident of the step sequence.
+- **At release D_I's OTA output sits at V_REF and drags the held D_I down before the loop
+  recovers (sense).** At 100 uW the held D_I fell from 24 to 8.5 mV in the first 100 ns. D_I is
+  0.4 to 0.7 of its ideal value (di_err_pct -32% at 20 uW and -60% at 100 uW), which is what the
+  20 and 50 uW thresholds miss by. This is open.
+
 ## Divider, second design
 
 - **The nine-MOSFET core took 10 to 20 us to settle and did not start by the first decision.** It
