@@ -1,6 +1,5 @@
-TILLER ripple: threshold shift under 100 mV, 1 MHz square ripple on the storage, against a clean copy
+TILLER ripple: threshold shift under 100 mV, 1 MHz square ripple on the storage, against a clean run
 .param light_uw=20
-.param ripple_delay=250n
 * codes whose ideal pump equilibrium holds V_IN at V_MPP +6, +2, -2 and -6 %, clamped to the array
 .func code_for(v) {max(1,min(127,floor((iph-6.03p*(exp(v/0.0715)-1))/(1e6*4.72p*(v-vdd/2))+0.5)))}
 .func bit(c,k) {floor(c/2^k)-2*floor(c/2^(k+1))}
@@ -11,7 +10,7 @@ TILLER ripple: threshold shift under 100 mV, 1 MHz square ripple on the storage,
 .include lib/pvcell.inc
 .include lib/conditions.inc
 
-* clock, power-down and pump enable shared by the macros
+* clock, power-down and pump enable
 Vclock clock_src 0 pulse(0 {vdd} 1u 10n 10n 990n 2u)
 Vpd pd_src 0 0
 Vpump_en pump_en_src 0 {vdd}
@@ -55,10 +54,14 @@ Vcode6 code_src6 0 pwl(0 {bit(code_step0,6)*vdd}
 + 89.2u {bit(code_step2,6)*vdd} 89.21u {bit(code_step3,6)*vdd}
 + )
 
-* cell, storage and clock
+* cell, storage with the ripple source in series, and clock
+* The clean run holds the ripple source at 0 V; the second run alters it to a 100 mV, 1 MHz
+* square wave. Two runs of one macro cost about half of two macros in one run, whose solver
+* steps are the union of both.
 Xcell cell 0 pvcell iph={iph}
 Rcell_wire cell vin_pin 0.5
-Vstore store_src 0 {vdd}
+Vstore store_src ripple {vdd}
+Vripple ripple 0 pulse(0 0 250n 10n 10n 490n 1)
 Rstore store_src vout 1
 Cstore vout 0 1u
 Rclock clock_src clk 1k
@@ -77,36 +80,16 @@ Xpump_en pump_en_src 0 0 vctrl vctrl pump_en sky130_fd_sc_hd__buf_1
 Xdut vin_pin vout 0 clk pd pump_en code0 code1 code2 code3 code4 code5 code6 phase above vctrl clk_ctrl tiller
 Xabove above 0 0 vctrl vctrl above_b sky130_fd_sc_hd__buf_1
 
-* cell, storage with 100 mV, 1 MHz square ripple and clock
-Xcell_r cell_r 0 pvcell iph={iph}
-Rcell_wire_r cell_r vin_pin_r 0.5
-Vstore_r store_src_r ripple_r {vdd}
-Vripple_r ripple_r 0 pulse(0 0.1 {ripple_delay} 10n 10n 490n 1u)
-Rstore_r store_src_r vout_r 1
-Cstore_r vout_r 0 1u
-Rclock_r clock_src clk_r 1k
-Rpd_r pd_src pd_r 1k
-Rphase_r phase_src phase_r 1k
-
-* code steps through kit buffers, as mppt_ctrl drives them
-Xcode0_r code_src0 0 0 vctrl_r vctrl_r code0_r sky130_fd_sc_hd__buf_1
-Xcode1_r code_src1 0 0 vctrl_r vctrl_r code1_r sky130_fd_sc_hd__buf_1
-Xcode2_r code_src2 0 0 vctrl_r vctrl_r code2_r sky130_fd_sc_hd__buf_1
-Xcode3_r code_src3 0 0 vctrl_r vctrl_r code3_r sky130_fd_sc_hd__buf_1
-Xcode4_r code_src4 0 0 vctrl_r vctrl_r code4_r sky130_fd_sc_hd__buf_1
-Xcode5_r code_src5 0 0 vctrl_r vctrl_r code5_r sky130_fd_sc_hd__buf_1
-Xcode6_r code_src6 0 0 vctrl_r vctrl_r code6_r sky130_fd_sc_hd__buf_1
-Xpump_en_r pump_en_src 0 0 vctrl_r vctrl_r pump_en_r sky130_fd_sc_hd__buf_1
-Xdut_r vin_pin_r vout_r 0 clk_r pd_r pump_en_r code0_r code1_r code2_r code3_r code4_r code5_r code6_r phase_r above_r vctrl_r clk_ctrl_r tiller
-Xabove_r above_r 0 0 vctrl_r vctrl_r above_b_r sky130_fd_sc_hd__buf_1
-
-.ic v(xdut.vin_core)={vmpp*1.06} v(vin_pin)={vmpp*1.06} v(cell)={vmpp*1.06} v(xdut_r.vin_core)={vmpp*1.06} v(vin_pin_r)={vmpp*1.06} v(cell_r)={vmpp*1.06}
-.save v(cell) v(above) v(phase) v(cell_r) v(above_r) v(phase_r)
+.ic v(xdut.vin_core)={vmpp*1.06} v(vin_pin)={vmpp*1.06} v(cell)={vmpp*1.06}
+.save v(cell) v(above) v(phase)
 .tran 50n 113.2u 0 50n
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata ripple.dat v(cell) v(above) v(phase) v(cell_r) v(above_r) v(phase_r)
+wrdata ripple_clean.dat v(cell) v(above) v(phase)
+alter @vripple[pulse] = [ 0 0.1 250n 10n 10n 490n 1u ]
+run
+wrdata ripple.dat v(cell) v(above) v(phase)
 .endc
 .end

@@ -208,9 +208,8 @@ def thresh():
 
 def ripple():
     names = ["vcell", "above", "phase"]
-    data = measure.read_wrdata(folder() / "ripple.dat", names + [f"{name}_ripple" for name in names])
-    clean, v_mpp = swept_threshold(data, "clean: ")
-    rippled, _ = swept_threshold({"time": data["time"]} | {name: data[f"{name}_ripple"] for name in names}, "ripple: ")
+    clean, v_mpp = swept_threshold(measure.read_wrdata(folder() / "ripple_clean.dat", names), "clean: ")
+    rippled, _ = swept_threshold(measure.read_wrdata(folder() / "ripple.dat", names), "ripple: ")
     show("shift_pct", abs(100.0 * (rippled - clean) / v_mpp))
 
 

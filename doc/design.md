@@ -50,20 +50,25 @@ decisions make a vote: three or four "above" step the code up, none or one step 
 Each differentiator parks on its own summing node. While parked, the OTA closes on its own input,
 its output is cut from the held output node, and C_FB and a 0.5 pF hold capacitor keep that node
 where the window left it. The summing node follows the OTA input through R_S, which keeps the
-large C_S out of the unity-gain loop. At release the OTA output joins the held node again. Three
+large C_S out of the unity-gain loop. At release the OTA output joins the held node again. These
 details make that release clean, and each was found in a transient (see `doc/failures.md`):
 
-- The Miller capacitor of the OTA ends on the held output, not on the OTA output, so stage 1
-  already sits where the output returns to.
-- R_F is at most 3 Mohm. The poly's own capacitance (about 0.14 fF per kohm at w = 0.35 um) turns a
-  30 Mohm R_F into an RC line of about 130 us, so tau comes from C_S (1 pF for D_V, 3.3 pF for D_I).
+- D_V's Miller capacitor ends on the held output, so stage 1 already sits where the output returns
+  to. D_I's ends on the OTA output instead. On the held node, D_I's large input pair loads the
+  parked loop (26 to 32 degrees), and the 20 x 20 um capacitor that it needed there made the loop
+  cross over near 0.9 MHz.
+- R_F is xhigh_po poly. Its own capacitance (about 0.14 fF per um at w = 0.35 um) is charged from
+  the held output while parked and empties into the summing node at release. On high_po, 7.5
+  times longer for the same resistance, this put about 0.23 D_V onto D_I.
+- The park and output switches are driven break-before-make from a poly-RC delay of about 5 ns
+  and four kit gates, so the OTA never drives its own input and the held node at once.
 - The D_V park ends 0.6 us after phase rises, and its delay RC is emptied while phase is low, so
   every cycle starts it from zero.
 
-| cell | tau | C_S | R_F | R_F C_FB | R_S | input R | OTA pair, mirror, C_C |
-|---|---|---|---|---|---|---|---|
-| D_V | 2.5 us | 1 pF | 2.5 Mohm | 0.6 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT, 6 x 6 um |
-| D_I | 10 us | 3.3 pF | 3 Mohm | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT, 20 x 20 um |
+| cell | tau | C_S | R_F | R_F C_FB | R_S | input R | OTA pair, mirror | C_C, ends on |
+|---|---|---|---|---|---|---|---|---|
+| D_V | 2.5 us | 1 pF | 2.5 Mohm | 0.6 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT | 6 x 6 um, held output |
+| D_I | 10 us | 3.3 pF | 3 Mohm | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT | 8 x 8 um, OTA output |
 
 The 1 mV forced into D_I's park path moves D_I by 1.0 mV at 20 and 100 uW (sense bench,
 typical, CI run), where a park off the summing node would multiply it by C_S/C_FB.

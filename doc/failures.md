@@ -226,6 +226,16 @@ run's netlist, at typical.
   signoff configuration. With 1 Tohm instead, steady at slow_cold stopped at 29 us with "Timestep
   too small" in the selector's gate (`signoff sim`), and the same deck ran with 0.1 and 10 Tohm
   (scratch), so that value was a numerical accident of the step sequence.
+- **The clean macro of the ripple deck did not repeat the thresh run (whole signoff run, typical,
+  100 uW).** Its V_IN followed the thresh run's within 1 mV, but it said "above" at every
+  decision, where the thresh run turned at +1.4%. A scratch rerun with the comparator nodes saved
+  showed the comparator deciding cleanly on what it was given, and divider I at 116 mV against
+  2.9 mV at 23 us and 319 mV against 266 mV at 27 us. D_I at 100 uW is set mostly by D_V's
+  release transient (D_V's slope at D_I's release is -2.0 mV/us against -3.9 ideal), and the
+  second macro's edges move the solver's steps through that transient. This is open with D_I.
+  The ripple deck now runs one macro twice, clean and then with the ripple altered in, which
+  also cuts its cost: 3.1 minutes a run at typical (`signoff sim`), against 5.7 minutes a run
+  for the two-macro deck in the whole signoff run before.
 - **At release D_I's OTA output sits at V_REF and drags the held D_I down before the loop
   recovers (sense).** At 100 uW the held D_I fell from 24 to 8.5 mV in the first 100 ns. D_I is
   0.4 to 0.7 of its ideal value (di_err_pct -32% at 20 uW and -60% at 100 uW), which is what the
