@@ -1,7 +1,7 @@
 * Analog divider: out = 2 rout I_BIAS I_NUM/I_DEN, V-I converters into a PMOS translinear divider
 .subckt divider num numref den denref ibias out vdda vss rnum=1e6 rden=1e6 rout=1.7e6 dencopy=1
 
-* bias: 100 nA diode, 200 nA core bias, 50 nA amplifier tails, 25 nA bleeds
+* bias: 100 nA diode, 200 nA core bias, 50 nA amplifier tails, 20 nA bleeds
 XMPB ibias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPN nbias ibias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -10,14 +10,16 @@ XMTD td nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.
 
 * numerator converter
 * The amplifier holds the top of R_NUM at num, so R_NUM carries (num - numref)/R_NUM into numref.
-* A 25 nA bleed keeps the pass device conducting at zero input, which keeps its loop fast and its
+* A 20 nA bleed keeps the pass device conducting at zero input, which keeps its loop fast and its
 * V_SG next to the amplifier's diode, and the same bleed is taken off its copy.
-XAN1 an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XAN2 gn an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The load runs 25 nA against the pass device's 20 nA bleed, so it is 3.2 um long to the pass
+* device's 4 um: equal V_SG at zero input leaves no systematic offset where the signal is smallest.
+XAN1 an an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=3.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAN2 gn an vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=3.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XAN3 an rn tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XAN4 gn num tn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPN1 rn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPN2 inum gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN1 rn gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN2 inum gn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN1 rn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN2 inum nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCN gn rn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -62,7 +64,7 @@ XRO out vss vss sky130_fd_pr__res_high_po w=0.35 l={rout/975}
 * its low-gain node (x, z), and y is slower again than the follower at b.
 XCB b vdda sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCC c vdda sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * start-up
 * From power-up y sits at vdda, Q2 is off and b is pulled to ground, and I_NUM alone would take
