@@ -104,20 +104,23 @@ slow_cold (startup bench, signoff sim of this design), and it moves by 3 uV at 2
 Each divider has two V-I converters and the seven-MOSFET, one-resistor current divider of the
 reference paper (section II.C). A converter is a five-transistor amplifier that holds the top of a
 poly resistor at the input pin while the bottom sits on the reference pin, so the resistor carries
-only the difference. A 25 nA bleed keeps its pass device conducting at zero input and is taken off
-its copy again. In the core, Q1 carries I_NUM, Q2 the fixed 200 nA I_BIAS, Q3 I_DEN and Q4 (two
-copies of Q3) the output, so I_OUT = 2 I_NUM I_BIAS/I_DEN. The follower that the loop through y
-waits on carries the fixed I_BIAS, which keeps the loop stable over the whole input range.
+only the difference. A 20 nA bleed keeps its pass device conducting at zero input and is taken off
+its copy again. The amplifier's load is shorter than the pass devices, so that both have the same
+V_SG at zero input, where the numerator signal is smallest. In the core, Q1 carries I_NUM, Q2 the
+fixed 200 nA I_BIAS, Q3 I_DEN and Q4 (two copies of Q3) the output, so I_OUT = 2 I_NUM
+I_BIAS/I_DEN. The follower that the loop through y waits on carries the fixed I_BIAS, which keeps
+the loop stable over the whole input range.
 
 | divider | num | den | R_NUM | R_DEN | R_OUT | output at the 20 uW MPP |
 |---|---|---|---|---|---|---|
-| V | D_V - V_REF | V_IN | 2 Mohm | 5 Mohm (copy 1/2) | 1.7 Mohm | 104 mV |
-| I | D_I - V_REF | D_V - V_REF | 0.25 Mohm | 0.5 Mohm | 0.81 Mohm | 104 mV |
+| V | D_V - V_REF | V_IN | 2 Mohm | 5 Mohm (copy 1/2) | 1.7 Mohm | about 104 mV |
+| I | D_I - V_REF | D_V - V_REF | 0.25 Mohm | 0.5 Mohm | 0.848 Mohm | about 104 mV |
 
-Divider I's output resistor is 0.81 Mohm instead of the 1.06 Mohm of the ideal ratio, because the
-two dividers differed by 31% at the 20 uW MPP inputs (divider bench, typical, signoff sim before
-the change). With it they agree within 0.6%, and both give 104 mV there (divider bench, typical,
-CI run).
+Divider I's output resistor is 0.848 Mohm instead of the 1.06 Mohm of the ideal ratio, because
+the two dividers differ by about 25% at the 20 uW MPP inputs. With it they agree within 0.1% at
+typical, 0.9% at slow_cold and 2.6% at fast_hot (divider bench, signoff sim). Most of the
+remaining transfer error (divider_transfer) is the translinear core's factor, which falls by half
+over divider I's numerator range for a reason not yet found (`doc/failures.md`).
 
 The comparator has a PMOS-input preamp with a gain of about 3.5 on the analog rail, an equalizer
 that clears its memory after each decision, and a PMOS-input StrongARM with an SR latch on V_CTRL.

@@ -262,6 +262,28 @@ run's netlist, at typical.
   drain voltages. At L = 2 um the error is about 24%, the same in both dividers, and the
   remaining 31% imbalance between the dividers is taken out by divider I's output resistor.
 
+## Divider, third pass
+
+DC sweeps are scratch decks of divider I alone with the bench's 100 nA mirror; the other figures
+are from `signoff sim ... divider` at the corner given.
+
+- **Divider I's output fell to 8 mV at D_I - V_REF = 1.75 mV in the whole circuit (thresh
+  scratch, typical, 20 uW), where a dead zone of the numerator converter was suspected.** Its DC
+  sweep showed no dead zone but 1.84 nA into y at zero input (about +0.45 mV of input): 0.69 nA
+  of amplifier offset, because the bleed is 19.9 nA while the amplifier's load carried 25 nA, and
+  about 1 nA from the pass and bleed copies, whose drains sit at 0.33 and 0.5 V. The load is now
+  3.2 um long against the pass devices' 4 um, for equal V_SG at zero input, and the zero-input
+  current fell to 0.61 nA. The same sweep gives 76 mV at 1.75 mV, so the whole-circuit collapse
+  is the slow response of y at a small numerator current, not a DC error.
+- **Start-up at slow_cold did not finish within 38 us.** With y's capacitor at 6 x 6 um instead
+  of 14 x 14 um it takes 23.5 us (20.3 at typical, 16.9 at fast_hot), and the step responses
+  show no ringing beyond 1%. The loop's phase margin with the smaller capacitor has not been
+  measured.
+- **The translinear core's factor out/(I_y/I_c) falls from 0.64 to 0.33 as I_y goes from 0.5 to
+  40 nA at I_c = 39 nA (scratch, ideal sinks).** Four times wider or L = 4 um devices and half the
+  bias current hardly change it. The cause is not found, and it is most of divider_transfer's
+  29.5% at typical.
+
 ## Comparator, second design
 
 These are from the comparator bench while it was built, at the corner given.
