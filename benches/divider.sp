@@ -32,7 +32,7 @@ Rvin svin vinf 2k
 
 * as in rcc_core
 Xdivv dv ref vinf 0 ibv outv vddv 0 divider rnum=2e6 rden=5e6 rout=1.7e6 dencopy=2
-Xdivi di ref dv ref ibi outi vddi 0 divider rnum=0.25e6 rden=0.5e6 rout=0.848e6 dencopy=1
+Xdivi di ref dv ref ibi outi vddi 0 divider rnum=0.25e6 rden=0.5e6 rout=0.95e6 dencopy=1
 
 * comparator preamp gates and wiring
 Cloadv outv 0 110f

@@ -6,10 +6,11 @@ Xdivv vdv vref vinf vss ibias_v divider_v_out vdda vss divider rnum=2e6 rden=5e6
 
 * divider I, r_I = (vdi - vref)/(vdv - vref)
 * The two scales differ by tau_D2/tau_D1 = 4, so the outputs are equal where
-* r_I/tau_D2 = r_V/tau_D1, the maximum power point. Its output resistor is 0.848 Mohm, not the
-* 1.06 Mohm of that ratio, to take out the 25% by which the two dividers differed at the 20 uW
-* MPP inputs.
-Xdivi vdi vref vdv vref ibias_i divider_i_out vdda vss divider rnum=0.25e6 rden=0.5e6 rout=0.848e6 dencopy=1
+* r_I/tau_D2 = r_V/tau_D1, the maximum power point. Its output resistor is 0.95 Mohm, not the
+* 1.06 Mohm of that ratio. On ideal inputs the two dividers differ by 25% at the 20 uW MPP, which
+* 0.848 Mohm would take out, but the chain's D_I reads about a third low at 20 uW, and 0.95 Mohm
+* puts the whole circuit's typical threshold at 20 uW near V_MPP.
+Xdivi vdi vref vdv vref ibias_i divider_i_out vdda vss divider rnum=0.25e6 rden=0.5e6 rout=0.95e6 dencopy=1
 
 * above = 1 when r_I/tau_D2 > r_V/tau_D1
 Xcmp divider_i_out divider_v_out strobe above ibias_c vdda vctrl vss comparator

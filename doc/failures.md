@@ -236,6 +236,11 @@ run's netlist, at typical.
   The ripple deck now runs one macro twice, clean and then with the ripple altered in, which
   also cuts its cost: 3.1 minutes a run at typical (`signoff sim`), against 5.7 minutes a run
   for the two-macro deck in the whole signoff run before.
+- **A wake run at fast_hot (20 uW, from above) stopped at 56 us with "Timestep too small" at the
+  bench cell's node (whole signoff run).** The cell was a B-source exponential, which Newton can
+  overshoot. The same deck ran with rshunt at 0, 1 and 100 Tohm, and with the cell as a diode
+  element (fixed at 27 C, the same law within 0.02%) at 10 Tohm (scratch). The bench cell is now
+  that diode.
 - **At release D_I's OTA output sits at V_REF and drags the held D_I down before the loop
   recovers (sense).** At 100 uW the held D_I fell from 24 to 8.5 mV in the first 100 ns. D_I is
   0.4 to 0.7 of its ideal value (di_err_pct -32% at 20 uW and -60% at 100 uW), which is what the
