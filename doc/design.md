@@ -135,8 +135,8 @@ pfet_01v8 and pfet_01v8_lvt. The signals are those at the 20 uW MPP.
 | contributor | devices | sigma | signal | share |
 |---|---|---|---|---|
 | D_I OTA | pair 40/2 LVT NMOS 0.86 mV, mirror 4/6 LVT PMOS 3.1 mV x 0.4 | 1.5 mV | 3.05 mV | 50% |
-| divider I numerator converter | pair 8/2 LVT NMOS 1.9 mV, loads 2/2 LVT PMOS 7.7 mV x about 0.9 | 7 mV | 3.05 mV | over 200% |
-| D_V OTA and divider V numerator | 2.7 and 3.5 mV; 1.9 and 7 mV | 8 mV | 25.6 mV | 30% |
+| divider I numerator converter | pair 8/2 LVT NMOS 1.9 mV, load 2/3.2 LVT PMOS 6.1 mV, copies 2/4 LVT PMOS 5.4 mV (about 3 nA of the 20 nA bleed, 0.75 mV at the input) | 6 mV | 3.05 mV | about 200% |
+| D_V OTA and divider V numerator | 2.7 and 3.5 mV; 1.9 and 6 mV | 7.7 mV | 25.6 mV | 30% |
 | comparator | measured over 8 samples (comparator bench, CI run) | 2.4 mV | 100 mV | 2.4% |
 
 Only the comparator meets its 11%. The D_I path and both dividers are an order of magnitude off,

@@ -241,10 +241,30 @@ run's netlist, at typical.
   overshoot. The same deck ran with rshunt at 0, 1 and 100 Tohm, and with the cell as a diode
   element (fixed at 27 C, the same law within 0.02%) at 10 Tohm (scratch). The bench cell is now
   that diode.
-- **At release D_I's OTA output sits at V_REF and drags the held D_I down before the loop
-  recovers (sense).** At 100 uW the held D_I fell from 24 to 8.5 mV in the first 100 ns. D_I is
-  0.4 to 0.7 of its ideal value (di_err_pct -32% at 20 uW and -60% at 100 uW), which is what the
-  20 and 50 uW thresholds miss by. This is open.
+- **D_I reads 0.67 of its value at 20 uW and 0.40 at 100 uW (sense, typical).** Probing the
+  100 uW run showed two causes. At release the summing node moves by about -1 mV (1.44 mV of OTA
+  offset and 0.29 mV across R_S while parked, against 0.6 to 0.9 mV while sensing), and the held
+  output moves by that times 1 + C_S/C_FB, about 9.3, from 24.0 to 13.1 mV within 0.3 us. The
+  pull of the OTA output toward its parked level (24 to 9 mV in 100 ns) is mostly recovered, but
+  its dip of the summing node kicks D_V through C_S by about 2 mV. Second, D_V is still settling
+  from its own release inside D_I's window: an ideal first-order D_I of 1.2 us fed with the
+  simulated D_V reaches only 40.7 mV against 59.8 mV at 100 uW.
+- **Recorded attempts at D_I's gain (scratch copies of the sense netlists, typical, scored with
+  the sense post; parked phase margin at typical and fast_hot).** More D_I OTA current (tail and
+  second stage twice, about +1.2 uA): -53% at 100 uW, -19% at 20 uW. R_S of 20 kohm: -34% at
+  100 uW, but 31 and 28 degrees parked. R_S of 20 kohm with a 10 x 10 um Miller capacitor and more
+  second-stage current: -40 to -50%, 52 to 58 degrees. R_F C_FB of 0.6 us: -66%. R_S of 30 kohm
+  with 0.4 uA more: -36% at 100 uW but +60% at 20 uW, 46 to 50 degrees; with 0.8 uA more -34% and
+  +73%. Hold capacitor 0.25 to 2 pF or a 30 kohm input resistor: no better. Every setting that
+  brought 100 uW inside 35% overshot at 20 uW or lost the parked margin, so D_I stays as it was,
+  and sense_di stays listed. The next step is D_V's settling inside D_I's window and its
+  isolation from D_I's release kick, before R_S is lowered. The Miller capacitor of D_I on the
+  held node (as in D_V) gave -54% and -65% with 26 to 32 degrees parked.
+- **With D_I a third low at 20 uW, the 20 uW threshold sat above +5% (thresh, typical).** Divider
+  I's output resistor was set on ideal inputs (0.848 Mohm). At 0.95 Mohm the three typical
+  thresholds were +0.6%, +3.6% and +1.5% at 20, 50 and 100 uW (`signoff sim`, thresh at
+  typical, with the B-source bench cell), and 0.90 Mohm still gave none at 20 uW. The resistor
+  now stands at 0.95 Mohm, which takes up D_I's error at 20 uW and at typical only.
 
 ## Divider, second design
 
@@ -312,3 +332,9 @@ These are from the comparator bench while it was built, at the corner given.
   that line does not stop ngspice from running the deck's analysis, so steady, powerdown and
   startup carry one. A `[spice] init` line in the configuration made every co-simulated run lose
   its controller ("mismatched XSPICE/co-simulator input counts: 12/0") and was taken out.
+- **The same design took 141.9, 142.8 and 166.4 CPU minutes in three whole signoff runs on this
+  8-core machine**, the last one with nothing else running. Most of a whole-circuit run is
+  device evaluation at about five Newton iterations a step. A 30 us piece of the thresh deck took
+  24.0 s with the default sparse solver and 19.2 s with KLU (scratch, the same 1959 steps), and
+  the stability bench gave the same margins to four digits with either, so KLU is set for every
+  run. Neither the diode cell nor the divider's smaller y capacitor changed the step count.
