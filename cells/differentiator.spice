@@ -2,10 +2,12 @@
 .subckt differentiator in out drive comp park vref ibias vdda vss tau=2.5u cs=1p tfb=0.7u ch=2p rs=1k rin=1k n2=3
 + wi=8 li=1 wm=8 lm=1 cc=6 rz=100
 
-* R_F is xhigh_po (2 kohm/sq, about 7380 ohm/um at 0.35 um). Its own capacitance, charged from
-* the held output at every release, kicked D_I by about 0.23 D_V on high_po (7.5 times longer).
+* R_F stays at 3 Mohm or less. The poly's own capacitance (about 0.14 fF per kohm) turns a larger
+* R_F into an RC line slower than the loop, so tau comes from C_S instead. R_F is not xhigh_po:
+* that model's voltage coefficient turns negative at large voltages, and a slow_cold run settled
+* with D_V's R_F units at hundreds of volts.
 .param rf={tau/cs}
-.param lunit={rf/10/7380 + 0.059}
+.param lunit={rf/10/975 - 0.247}
 .param cpar={10*0.138e-15*lunit}
 .param ck={cpar/6}
 .param cfb={tfb/rf - ck}
@@ -31,16 +33,16 @@ XRin in cin vss sky130_fd_pr__res_high_po w=0.35 l={rin/975}
 XCs cin sum sky130_fd_pr__cap_mim_m3_1 w={sidecs} l={sidecs}
 
 * feedback resistor in ten units
-XRf1 drive rf1 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf2 rf1 rf2 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf3 rf2 rf3 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf4 rf3 rf4 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf5 rf4 rf5 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf6 rf5 rf6 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf7 rf6 rf7 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf8 rf7 rf8 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf9 rf8 rf9 vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
-XRf10 rf9 sum vss sky130_fd_pr__res_xhigh_po w=0.35 l={lunit}
+XRf1 drive rf1 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf6 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf9 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+XRf10 rf9 sum vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
 
 * The poly's own capacitance makes R_F look like R_F in parallel with -C_par/6. This capacitor
 * cancels it, so the loop sees C_FB alone.

@@ -203,9 +203,9 @@ run's netlist, at typical.
 - **D_I read about 0.23 D_V on top of its signal (scratch, 20, 50 and 100 uW).** A fit of D_I
   against D_V and the true slope over the three light levels gave a gain of 0.28 on the signal and
   0.23 on D_V. The cause was R_F's own poly capacitance (about 0.14 fF/um), charged from the held
-  output while parked and dumped into the summing node at release. R_F is now xhigh_po, 7.5 times
-  shorter for the same resistance, and D_V's slope at D_I's release went from -0.62 to
-  -0.23 mV/us against -0.27 ideal at 20 uW (sense).
+  output while parked and dumped into the summing node at release. R_F in xhigh_po, 7.5 times
+  shorter for the same resistance, took D_V's slope at D_I's release from -0.62 to -0.23 mV/us
+  against -0.27 ideal at 20 uW (sense), but that model failed (below), and R_F is high_po again.
 - **The park and output switches overlapped for a few ns at each edge (scratch).** Both were
   driven from one inverter pair, so the OTA output briefly drove the held node and its own input
   at once. A poly-RC delay and four kit gates now drive them break-before-make.
@@ -219,13 +219,14 @@ run's netlist, at typical.
   first.
 - **The first decisions after wake followed D_I's start-up (wake, steer).** VALID now rises 20
   clocks after the synchroniser instead of 16.
-- **The xhigh_po model overflowed at the operating point in 11 runs of one whole signoff run
-  ("out of range for ^": settle at slow_cold and ten thresh mismatch samples).** Its voltage
-  coefficient takes a power of the voltage across floating poly nodes. A shunt of 10 Tohm on every
-  node (`rshunt=1e13`) cured all 11, re-run as operating points in scratch, and it is set in the
-  signoff configuration. With 1 Tohm instead, steady at slow_cold stopped at 29 us with "Timestep
-  too small" in the selector's gate (`signoff sim`), and the same deck ran with 0.1 and 10 Tohm
-  (scratch), so that value was a numerical accident of the step sequence.
+- **R_F in xhigh_po failed twice (whole signoff runs).** First, its voltage-coefficient
+  expression overflowed at the operating point ("out of range for ^") in 11 runs; a 10 Tohm
+  shunt on every node cured those, but a shunt of 1 Tohm stopped steady at slow_cold with
+  "Timestep too small" and one of 10 Tohm stopped a wake run at fast_hot. Then a steady run at
+  slow_cold printed an efficiency of 360%: its analog rail had climbed to 4.3 V, and a scratch
+  rerun with every node saved showed D_V's ten R_F units at -1025 to +780 V. The model's
+  resistance turns negative at large voltages across a unit, and the solver settled there. R_F
+  is high_po again, with its poly capacitance and the kick it gives D_I, and no shunt is set.
 - **The clean macro of the ripple deck did not repeat the thresh run (whole signoff run, typical,
   100 uW).** Its V_IN followed the thresh run's within 1 mV, but it said "above" at every
   decision, where the thresh run turned at +1.4%. A scratch rerun with the comparator nodes saved
