@@ -57,9 +57,11 @@ details make that release clean, and each was found in a transient (see `doc/fai
   to. D_I's ends on the OTA output instead. On the held node, D_I's large input pair loads the
   parked loop (26 to 32 degrees), and the 20 x 20 um capacitor that it needed there made the loop
   cross over near 0.9 MHz.
-- R_F is xhigh_po poly. Its own capacitance (about 0.14 fF per um at w = 0.35 um) is charged from
-  the held output while parked and empties into the summing node at release. On high_po, 7.5
-  times longer for the same resistance, this put about 0.23 D_V onto D_I.
+- R_F is at most 3 Mohm of high_po. The poly's own capacitance (about 0.14 fF per kohm at
+  w = 0.35 um) turns a 30 Mohm R_F into an RC line of about 130 us, so tau comes from C_S (1 pF
+  for D_V, 3.3 pF for D_I). That capacitance still puts about 0.23 D_V onto D_I at release. The
+  xhigh_po resistor, 7.5 times shorter, took most of that away, but its model settled at
+  hundreds of volts in a slow_cold run and was dropped.
 - The park and output switches are driven break-before-make from a poly-RC delay of about 5 ns
   and four kit gates, so the OTA never drives its own input and the held node at once.
 - The D_V park ends 0.6 us after phase rises, and its delay RC is emptied while phase is low, so
