@@ -21,7 +21,9 @@ Bp_out p_out 0 v = {vdd}*i(vstore)
 .tran 50n 60u 0 50n
 .meas tran p_in_avg avg v(p_in) from=44u to=60u
 .meas tran p_out_avg avg v(p_out) from=44u to=60u
-.meas tran efficiency_pct param='100*p_out_avg/p_in_avg'
+* More power out than in means a false solution (a slow_cold run once settled with the analog rail at
+* 4.3 V), so such a run reports -1 and fails.
+.meas tran efficiency_pct param='p_out_avg < p_in_avg ? 100*p_out_avg/p_in_avg : -1'
 .meas tran pass_a avg @m.xdut.xselector.xmpass.msky130_fd_pr__pfet_01v8[id] from=44u to=60u
 .meas tran start_a avg @m.xdut.xselector.xmstarta.msky130_fd_pr__pfet_01v8[id] from=44u to=60u
 .meas tran startb_a avg @m.xdut.xselector.xmstartb.msky130_fd_pr__pfet_01v8[id] from=44u to=60u

@@ -6,10 +6,10 @@ Xdivv vdv vref vinf vss ibias_v divider_v_out vdda vss divider rnum=2e6 rden=5e6
 
 * divider I, r_I = (vdi - vref)/(vdv - vref)
 * The two scales differ by tau_D2/tau_D1 = 4, so the outputs are equal where
-* r_I/tau_D2 = r_V/tau_D1, the maximum power point. Its output resistor is 0.95 Mohm, not the
-* 1.06 Mohm of that ratio. On ideal inputs the two dividers differ by 25% at the 20 uW MPP, which
-* 0.848 Mohm would take out, but the chain's D_I reads about a third low at 20 uW, and 0.95 Mohm
-* puts the whole circuit's typical threshold at 20 uW near V_MPP.
+* r_I/tau_D2 = r_V/tau_D1, the maximum power point. Its output resistor is 0.95 Mohm, set in the
+* whole circuit at typical. The ratio alone gives 1.06 Mohm, and 0.848 Mohm balances the two
+* dividers on ideal inputs at the 20 uW MPP, but with that value the loop took no step toward
+* V_MPP from 12% above it at 20 uW.
 Xdivi vdi vref vdv vref ibias_i divider_i_out vdda vss divider rnum=0.25e6 rden=0.5e6 rout=0.95e6 dencopy=1
 
 * above = 1 when r_I/tau_D2 > r_V/tau_D1

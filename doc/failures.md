@@ -261,11 +261,15 @@ run's netlist, at typical.
   and sense_di stays listed. The next step is D_V's settling inside D_I's window and its
   isolation from D_I's release kick, before R_S is lowered. The Miller capacitor of D_I on the
   held node (as in D_V) gave -54% and -65% with 26 to 32 degrees parked.
-- **With D_I a third low at 20 uW, the 20 uW threshold sat above +5% (thresh, typical).** Divider
-  I's output resistor was set on ideal inputs (0.848 Mohm). At 0.95 Mohm the three typical
-  thresholds were +0.6%, +3.6% and +1.5% at 20, 50 and 100 uW (`signoff sim`, thresh at
-  typical, with the B-source bench cell), and 0.90 Mohm still gave none at 20 uW. The resistor
-  now stands at 0.95 Mohm, which takes up D_I's error at 20 uW and at typical only.
+- **Divider I's output resistor, set on ideal inputs, left the 20 uW threshold outside the sweep
+  (thresh, typical).** With xhigh_po R_F and D_I a third low at 20 uW, 0.95 Mohm instead of
+  0.848 gave thresholds of +0.6%, +3.6% and +1.5% at 20, 50 and 100 uW, and 0.90 Mohm none at
+  20 uW (`signoff sim`, B-source bench cell). With R_F back in high_po, D_I reads high at 20 uW
+  and the 20 uW sweep says "above" down to -6% with either value. At 0.848 Mohm the loop then
+  took no step toward V_MPP from 12% above it at 20 uW and the first decision after wake at 100 uW
+  was wrong (`signoff sim` steer and wake, typical), while 0.95 Mohm gave 3 and 4 steps and every
+  wake decision right at typical (whole signoff run). The resistor stays at 0.95 Mohm as a
+  whole-circuit trim at typical.
 
 ## Divider, second design
 
