@@ -134,7 +134,7 @@ part is listed in ``signoff/pending``.
    * - 17
      - fatal
      - V_REF fed both OTAs and took the parked C_S and R_F of both differentiators, so it rose by 0.6 to 2.7 mV in each blank and crept back during D_I's window; D_V then climbed at +5 to +25 mV/us where the true slope was negative.
-     - Nothing switched touches V_REF: the differentiators park on their own summing nodes, and V_REF comes from a flipped follower. It moves 3 uV at 20 uW and 18 uV at 100 uW inside the window, so the 5 uV aim is not met at 100 uW.
+     - Nothing switched touches V_REF: the differentiators park on their own summing nodes, and V_REF comes from a flipped follower. It moves 2.4 uV at 20 uW and 17 uV at 100 uW inside the window at typical, so the 5 uV aim is not met at 100 uW.
      - sense (vref_excursion_uv, row sense_vref)
    * - 18
      - fatal
@@ -149,7 +149,7 @@ part is listed in ``signoff/pending``.
    * - 20
      - fatal
      - OTAs of about 2 MHz left D_I at a fraction of its value, and the bench measured only the light-load state.
-     - The stability bench measures every loop in four switch states at all corners (51 degrees or more). D_I still converges in about 16 pump cycles instead of 7, which is open.
+     - The stability bench measures every loop in four switch states at all corners (47.7 degrees or more). D_I's Miller capacitor ends on its OTA output, and D_I reaches 90% in 8 pump cycles; its gain is still off (sense_di), which is open.
      - stability; sense (di_cycles_90); wake_decision
    * - 21
      - serious
@@ -159,12 +159,12 @@ part is listed in ``signoff/pending``.
    * - 22
      - fatal
      - Offsets with the kit's constants were as large as the D_I signal and the comparator's as large as the divider outputs.
-     - The comparator now has a preamp of gain 3.5 and a 20 um2 StrongARM pair (2.4 mV sigma over 8 samples). The D_I path and the divider converters are still an order of magnitude over their share (design notes); threshold_mismatch stays open.
+     - The comparator now has a preamp of gain 3.5 and a 20 um2 StrongARM pair (2.4 mV sigma over 8 samples). The D_I path and the divider converters (about 6 mV sigma) are still an order of magnitude over their share (design notes); threshold_mismatch stays open.
      - comparator_offset_mismatch; threshold_mismatch
    * - 23
      - serious
      - Neither divider had started by the first decision after wake-up.
-     - The divider runs its core at 200 nA of bias with a start-up device and converter bleeds; it starts in 28.6 us in its bench. In the wake runs divider V has not started by the first decision at 20 uW.
+     - The divider runs its core at 200 nA of bias with a start-up device and converter bleeds; it starts in 16.9 to 23.6 us in its bench. In the wake runs both dividers have started by the first decision at typical and fast_hot, but not in 4 of the 8 runs at slow_cold.
      - divider_startup; wake_divider_v, wake_divider_i
    * - 24
      - serious
@@ -174,7 +174,7 @@ part is listed in ``signoff/pending``.
    * - 25
      - serious
      - One rail section let about 2 mV of 1 MHz ripple reach the chain, which amplifies it about 22 times to D_I.
-     - Two RC sections (6 kohm and 3 kohm, each into 500 pF).
+     - Two RC sections (6 kohm and 3 kohm, each into 500 pF). With 100 mV of ripple the 100 uW run at typical still says "below" over the whole sweep, so the shift is larger than the sweep and the row is open.
      - ripple_shift
    * - 26
      - serious
@@ -204,7 +204,7 @@ part is listed in ``signoff/pending``.
    * - 31
      - minor
      - thresh stepped the code one way while V_IN and the dividers lagged by 13 to 20 us.
-     - Not fixed: the dividers settle in about 6 us, but D_I now lags by about 16 pump cycles, so the first step of each sweep is not settled.
+     - The code now steps 200 ns after a pair's CLK rise, as mppt_ctrl moves it, with a 17.2 us lead-in before the first step. The dividers settle in about 5.3 us, and D_I in about 8 pump cycles, so the first step of the 20 uW sweep still reads D_I's start-up.
      - threshold
    * - 32
      - serious

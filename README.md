@@ -25,14 +25,15 @@ faults found in the plan and their fixes are in `doc/design_review.rst`, the fai
 way in `doc/failures.md`, and the CPU time of every bench in `doc/ci-time.md`.
 
 Every block exists at transistor level on the kit's devices, and the whole circuit runs with the
-controller co-simulated in Icarus, judged by `signoff run` alone. The sensing chain parks each
-differentiator on its own summing node and now delivers D_I with the right sign, but D_I takes
-about 16 pump cycles to converge, so the first votes after a wake-up or a start 12% off V_MPP are
-not reliable yet, and the threshold is not found at every light level.
+controller co-simulated in Icarus, judged by `signoff run` alone. At typical the loop steps toward
+the maximum power point from 12% off on both sides at 20 and 100 uW, tracks at 99%, and takes the
+right first decision after a wake-up. D_I does not follow its signal yet (2.2 times its value at
+20 uW, 0.69 times at 100 uW), so the 20 uW threshold lies outside the sweep, the corners decide on
+one side, and divider I carries a gain trim set in the whole circuit at typical.
 
 ## Results
 
-Figures of the CI run of commit 3264a43 on a clean clone (`bash .ci/run`, which runs
+Figures of the CI run of commit c2a56ee on a clean clone (`bash .ci/run`, which runs
 `signoff run signoff/tiller.toml`), from the schematic view with estimated wire loads. A figure
 lists the corners in the order of the corners column; where a row has several light levels or
 sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, and this run ends in
@@ -40,22 +41,22 @@ sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, a
 
 | row | limit | figure | run | corners | view | status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 3 | 20 uW: 0 from below, 4 from above; 100 uW: 0 and 4 | CI | typical | schematic | not met |
-| function_corners | at least 3 | typical as above; slow_cold 3, 1, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| function_typical | at least 3 | 20 uW: 3 from below, 4 from above; 100 uW: 4 and 4 | CI | typical | schematic | met |
+| function_corners | at least 3 | typical as above; slow_cold 1, 2, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
 | track_typical | at least 93% | 99 | CI | typical | schematic | met |
 | track_corners | at least 90% | 99, 99.5, 99.1 | CI | typical, slow_cold, fast_hot | schematic | met |
-| threshold | -6 to 6% | typical: none (20 uW), -5.2% (50 uW), -2.5% (100 uW); fast_hot 50 uW: +0.6%; none in the other five | CI | typical, slow_cold, fast_hot | schematic | not met |
-| threshold_mismatch | -6 to 6% | -5.2 to +4.6% in 13 of 24 samples, none in 11 | CI | typical | schematic | not met |
-| ripple_shift | at most 2% | typical: none (20 uW), 10.9% (100 uW); none in the four corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_time | at most 50 us | 38.2, 38.3, 38.1 | CI | typical, slow_cold, fast_hot | schematic | met |
-| wake_decision | at least 1 | wrong in 5 of 12 runs: 4 of the 6 from below, 1 of the 6 from above | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_divider_v | at least 1 | not started in 5 of 12 runs, all at 20 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_divider_i | at least 1 | not started in 2 of 12 runs, slow_cold at 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
-| efficiency | at least 45% | 53.1, 58.8, 46.5 | CI | typical, slow_cold, fast_hot | schematic | met |
-| control_current | at most 13 uA | 15.2 | CI | typical | schematic | not met |
-| stability_buffer | at least 45 deg | 65.3 to 101, 65.5 to 78.5, 64.2 to 72.6 | CI | typical, slow_cold, fast_hot | schematic | met |
-| stability_diff_v | at least 45 deg | 61.4 to 102, 51.7 to 79.2, 61.1 to 105 | CI | typical, slow_cold, fast_hot | schematic | met |
-| stability_diff_i | at least 45 deg | 54.7 to 79.1, 47.9 to 75.3, 51.9 to 79.8 | CI | typical, slow_cold, fast_hot | schematic | met |
+| threshold | -6 to 6% | typical: none (20 uW), -0.95% (50 uW), -1.7% (100 uW); none in the six corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
+| threshold_mismatch | -6 to 6% | -4.9 to +4.0% in 7 of 24 samples, none in 17 | CI | typical | schematic | not met |
+| ripple_shift | at most 2% | none in the 6 runs; at 100 uW typical the rippled run says "below" over the whole sweep | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_time | at most 50 us | 46.2, 46.3, 46.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| wake_decision | at least 1 | right in the 4 runs at typical; wrong in 4 of the 8 corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_divider_v | at least 1 | started in every run but 2 at slow_cold, 20 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_divider_i | at least 1 | started in every run but 2 at slow_cold, 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| efficiency | at least 45% | 57.3, 59, 50.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| control_current | at most 13 uA | 11.9 | CI | typical | schematic | met |
+| stability_buffer | at least 45 deg | 65.2 to 99, 65.4 to 73.9, 64.1 to 72.5 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_v | at least 45 deg | 60.8 to 94.9, 51.6 to 72.6, 60.7 to 96.3 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_i | at least 45 deg | 52.6 to 66.4, 109 to 132, 47.7 to 66.5 | CI | typical, slow_cold, fast_hot | schematic | met |
 | startup_bias | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
 | startup_selector | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
 | model_accuracy | at least 95% | not built |  |  |  | not built |
@@ -66,24 +67,22 @@ sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, a
 | flow_violations | at most 0 | not built |  |  |  | not built |
 | flow_setup | at least 0 ns | not built |  |  |  | not built |
 | flow_hold | at least 0 ns | not built |  |  |  | not built |
-| sense_dv | -5 to 5% | -0.0952 to 4.72, 21.4 to 24, -19.5 to -13.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_di | -35 to 35% | -34.8 to 91.2, -238 to -197, -45.1 to -18.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_vref | at most 5 uV | 3.02 to 17.9, 1.95 to 8.7, 3.63 to 40.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_park | 0.8 to 1.2 mV | 1.01, 1.08 to 1.92, 0.964 to 1.28 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| divider_transfer | -5 to 5% | 38.5, 37.4, 42.1 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| divider_settle | at most 4000 ns | 6021, 6821, 5421 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| divider_startup | at most 30 us | 28.6, 999, 16.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_dv | -5 to 5% | -1.06 to 3.66, 22.1 to 24.9, -20.5 to -14.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_di | -35 to 35% | -31.1 to 115, -18.2 to 655, -36 to 11.9 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_vref | at most 5 uV | 2.42 to 17.3, 5.12 to 24.3, 6.89 to 71.5 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_park | 0.8 to 1.2 mV | 1.01 to 1.05, 0.76 to 1.25, 0.986 to 1.12 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_transfer | -5 to 5% | 29.8, 30.3, 27.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_settle | at most 4000 ns | 5221, 5521, 5321 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_startup | at most 30 us | 20.4, 23.6, 16.9 | CI | typical, slow_cold, fast_hot | schematic | met |
 | pump_top_plate | at most 200 mV | 138, 120, 151 | CI | typical, slow_cold, fast_hot | schematic | met |
 | pump_device_voltage | at most 1.95 V | 1.68, 1.58, 1.8 | CI | typical, slow_cold, fast_hot | schematic | met |
-| comparator_offset | -1.75 to 1.75 mV | 0.00977, -0.00977 to 0.00977, -0.00977 | CI | typical, slow_cold, fast_hot | schematic | met |
+| comparator_offset | -1.75 to 1.75 mV | 0.00977, -0.00977, 0.00977 | CI | typical, slow_cold, fast_hot | schematic | met |
 | comparator_offset_mismatch | -11 to 11 mV | -5.46 to 3.1 | CI | typical | schematic | met |
-| comparator_delay | at most 100 ns | 11.2, 20.7, 7.41 | CI | typical, slow_cold, fast_hot | schematic | met |
+| comparator_delay | at most 100 ns | 11.2, 20.7, 7.4 | CI | typical, slow_cold, fast_hot | schematic | met |
 
 The settle bench's code and cell power at typical are in `doc/plots/settle_typical.png`, made by
-`python -m tiller.plots` from the same run. The threshold figures that exist come from decision
-shares that do not rise with V_IN (the post scripts print the shares), so they do not show a
-working threshold yet: D_I takes 16 to 17 pump cycles to converge at typical, while a thresh step
-lasts 6 and the first vote after a wake-up comes about 6 cycles after the pump restarts.
+`python -m tiller.plots` from the same CI run. The power-down current at 70 C, a stretch row, is
+1.8 uA at typical and 4.2 to 4.7 uA at the corners against 50 nA (printed as a note).
 
 ## Running it
 

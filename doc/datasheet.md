@@ -39,13 +39,13 @@ which connect to `mppt_ctrl` beside it.
 | first code update | 4 decisions later, about 60 us |
 
 In power-down the code is held, the pump is parked with both phases off, and both
-differentiators are parked. The first valid decision comes 38.1 to 38.3 us after PD falls in the
-wake runs of the CI run at all three corners, but D_I needs about 16 pump cycles to converge after the pump
-restarts, so that decision is not yet reliable (`signoff/pending`).
+differentiators are parked. The first valid decision comes 46.1 to 46.3 us after PD falls in the
+wake runs of the CI run at all three corners. It is right in all four runs at typical and wrong in
+four of the eight corner runs (`signoff/pending`).
 
 ## Figures
 
-Figures of the CI run of commit 3264a43 (`signoff run signoff/tiller.toml` on a clean clone),
+Figures of the CI run of commit c2a56ee (`signoff run signoff/tiller.toml` on a clean clone),
 from the schematic view with estimated wire loads; none is from an extracted layout, from the
 model or from silicon. A figure lists the corners in the order of the corners column. The
 specification's limits are in the limit column, and `signoff/pending` gives the reason for every
@@ -53,22 +53,22 @@ row that is not met.
 
 | row | limit | figure | run | corners | view | status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 3 | 20 uW: 0 from below, 4 from above; 100 uW: 0 and 4 | CI | typical | schematic | not met |
-| function_corners | at least 3 | typical as above; slow_cold 3, 1, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| function_typical | at least 3 | 20 uW: 3 from below, 4 from above; 100 uW: 4 and 4 | CI | typical | schematic | met |
+| function_corners | at least 3 | typical as above; slow_cold 1, 2, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
 | track_typical | at least 93% | 99 | CI | typical | schematic | met |
 | track_corners | at least 90% | 99, 99.5, 99.1 | CI | typical, slow_cold, fast_hot | schematic | met |
-| threshold | -6 to 6% | typical: none (20 uW), -5.2% (50 uW), -2.5% (100 uW); fast_hot 50 uW: +0.6%; none in the other five | CI | typical, slow_cold, fast_hot | schematic | not met |
-| threshold_mismatch | -6 to 6% | -5.2 to +4.6% in 13 of 24 samples, none in 11 | CI | typical | schematic | not met |
-| ripple_shift | at most 2% | typical: none (20 uW), 10.9% (100 uW); none in the four corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_time | at most 50 us | 38.2, 38.3, 38.1 | CI | typical, slow_cold, fast_hot | schematic | met |
-| wake_decision | at least 1 | wrong in 5 of 12 runs: 4 of the 6 from below, 1 of the 6 from above | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_divider_v | at least 1 | not started in 5 of 12 runs, all at 20 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_divider_i | at least 1 | not started in 2 of 12 runs, slow_cold at 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
-| efficiency | at least 45% | 53.1, 58.8, 46.5 | CI | typical, slow_cold, fast_hot | schematic | met |
-| control_current | at most 13 uA | 15.2 | CI | typical | schematic | not met |
-| stability_buffer | at least 45 deg | 65.3 to 101, 65.5 to 78.5, 64.2 to 72.6 | CI | typical, slow_cold, fast_hot | schematic | met |
-| stability_diff_v | at least 45 deg | 61.4 to 102, 51.7 to 79.2, 61.1 to 105 | CI | typical, slow_cold, fast_hot | schematic | met |
-| stability_diff_i | at least 45 deg | 54.7 to 79.1, 47.9 to 75.3, 51.9 to 79.8 | CI | typical, slow_cold, fast_hot | schematic | met |
+| threshold | -6 to 6% | typical: none (20 uW), -0.95% (50 uW), -1.7% (100 uW); none in the six corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
+| threshold_mismatch | -6 to 6% | -4.9 to +4.0% in 7 of 24 samples, none in 17 | CI | typical | schematic | not met |
+| ripple_shift | at most 2% | none in the 6 runs; at 100 uW typical the rippled run says "below" over the whole sweep | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_time | at most 50 us | 46.2, 46.3, 46.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| wake_decision | at least 1 | right in the 4 runs at typical; wrong in 4 of the 8 corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_divider_v | at least 1 | started in every run but 2 at slow_cold, 20 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| wake_divider_i | at least 1 | started in every run but 2 at slow_cold, 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| efficiency | at least 45% | 57.3, 59, 50.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| control_current | at most 13 uA | 11.9 | CI | typical | schematic | met |
+| stability_buffer | at least 45 deg | 65.2 to 99, 65.4 to 73.9, 64.1 to 72.5 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_v | at least 45 deg | 60.8 to 94.9, 51.6 to 72.6, 60.7 to 96.3 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_i | at least 45 deg | 52.6 to 66.4, 109 to 132, 47.7 to 66.5 | CI | typical, slow_cold, fast_hot | schematic | met |
 | startup_bias | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
 | startup_selector | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
 | model_accuracy | at least 95% | not built |  |  |  | not built |
@@ -79,19 +79,19 @@ row that is not met.
 | flow_violations | at most 0 | not built |  |  |  | not built |
 | flow_setup | at least 0 ns | not built |  |  |  | not built |
 | flow_hold | at least 0 ns | not built |  |  |  | not built |
-| sense_dv | -5 to 5% | -0.0952 to 4.72, 21.4 to 24, -19.5 to -13.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_di | -35 to 35% | -34.8 to 91.2, -238 to -197, -45.1 to -18.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_vref | at most 5 uV | 3.02 to 17.9, 1.95 to 8.7, 3.63 to 40.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_park | 0.8 to 1.2 mV | 1.01, 1.08 to 1.92, 0.964 to 1.28 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| divider_transfer | -5 to 5% | 38.5, 37.4, 42.1 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| divider_settle | at most 4000 ns | 6021, 6821, 5421 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| divider_startup | at most 30 us | 28.6, 999, 16.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_dv | -5 to 5% | -1.06 to 3.66, 22.1 to 24.9, -20.5 to -14.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_di | -35 to 35% | -31.1 to 115, -18.2 to 655, -36 to 11.9 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_vref | at most 5 uV | 2.42 to 17.3, 5.12 to 24.3, 6.89 to 71.5 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_park | 0.8 to 1.2 mV | 1.01 to 1.05, 0.76 to 1.25, 0.986 to 1.12 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_transfer | -5 to 5% | 29.8, 30.3, 27.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_settle | at most 4000 ns | 5221, 5521, 5321 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| divider_startup | at most 30 us | 20.4, 23.6, 16.9 | CI | typical, slow_cold, fast_hot | schematic | met |
 | pump_top_plate | at most 200 mV | 138, 120, 151 | CI | typical, slow_cold, fast_hot | schematic | met |
 | pump_device_voltage | at most 1.95 V | 1.68, 1.58, 1.8 | CI | typical, slow_cold, fast_hot | schematic | met |
-| comparator_offset | -1.75 to 1.75 mV | 0.00977, -0.00977 to 0.00977, -0.00977 | CI | typical, slow_cold, fast_hot | schematic | met |
+| comparator_offset | -1.75 to 1.75 mV | 0.00977, -0.00977, 0.00977 | CI | typical, slow_cold, fast_hot | schematic | met |
 | comparator_offset_mismatch | -11 to 11 mV | -5.46 to 3.1 | CI | typical | schematic | met |
-| comparator_delay | at most 100 ns | 11.2, 20.7, 7.41 | CI | typical, slow_cold, fast_hot | schematic | met |
+| comparator_delay | at most 100 ns | 11.2, 20.7, 7.4 | CI | typical, slow_cold, fast_hot | schematic | met |
 
-Power-down current at 70 C (stretch row, gates nothing): 592, 1327 and 4083 nA against 50 nA at
+Power-down current at 70 C (stretch row, gates nothing): 1804, 4744 and 4185 nA against 50 nA at
 typical, slow_cold and fast_hot process.
 Area has not been reported yet.

@@ -83,14 +83,15 @@ fitted slope of V_IN, the ideal D_I comes from the cell current's slope and curv
 
 | light | D_V - V_REF | ideal | D_I - V_REF | ideal | D_V slope at D_I's release | ideal |
 |---|---|---|---|---|---|---|
-| 20 uW | 25.6 mV | 25.6 mV | 5.8 mV | 3.05 mV | -0.63 mV/us | -0.27 mV/us |
-| 100 uW | 104.3 mV | 100.4 mV | 41.6 mV | 59.7 mV | -3.29 mV/us | -3.90 mV/us |
+| 20 uW | 25.3 mV | 25.6 mV | 6.5 mV | 3.05 mV | -0.69 mV/us | -0.27 mV/us |
+| 100 uW | 104.0 mV | 100.3 mV | 41.2 mV | 59.8 mV | -3.52 mV/us | -3.90 mV/us |
 
-The 50 uW point has not been run in the sense bench. D_I reads 1.9 times its ideal at 20 uW and
-0.7 times at 100 uW, because D_V still carries a release transient of a few hundred uV/us when D_I
-is released, against a true slope of only 0.27 mV/us at 20 uW. D_I also takes about 16 pump
-cycles to reach 90% of its converged value, because every window restarts its loop from rest
-and the window is 0.8 us against a loop time constant of about 1.5 us.
+The 50 uW point has not been run in the sense bench. D_I reads 2.2 times its ideal at 20 uW and
+0.69 times at 100 uW, and it reaches 90% of its converged value in 8 pump cycles. Three effects
+were measured at release (`doc/failures.md`): R_F's poly capacitance puts about 0.23 D_V onto
+D_I, the summing node moves by about 1 mV and reaches the output about 9 times, and D_V is still
+settling from its own release inside D_I's window, so its slope there is -0.69 mV/us against
+-0.27 at 20 uW. An ideal 1.2 us D_I fed with the simulated D_V would read 40.7 mV at 100 uW.
 
 ## Reference
 
@@ -98,8 +99,8 @@ V_REF comes from an NMOS diode at 200 nA and is copied onto the V_REF line by a 
 with 2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
 shunts. A scratch deck with ideal bias currents put its output conductance at 110 to 200 uS at
 1 kHz (the plan aimed at 300 uS). V_REF is 0.43, 0.50 and 0.56 V at fast_hot, typical and
-slow_cold (startup bench, signoff sim of this design), and it moves by 3 uV at 20 uW and 18 uV at
-100 uW inside the sensed window (sense bench, typical, CI run).
+slow_cold (startup bench, signoff sim of an earlier state of this design), and it moves by 2.4 uV
+at 20 uW and 17 uV at 100 uW inside the sensed window (sense bench, typical, CI run).
 
 ## Decision core
 
@@ -115,14 +116,17 @@ the loop stable over the whole input range.
 
 | divider | num | den | R_NUM | R_DEN | R_OUT | output at the 20 uW MPP |
 |---|---|---|---|---|---|---|
-| V | D_V - V_REF | V_IN | 2 Mohm | 5 Mohm (copy 1/2) | 1.7 Mohm | about 104 mV |
-| I | D_I - V_REF | D_V - V_REF | 0.25 Mohm | 0.5 Mohm | 0.848 Mohm | about 104 mV |
+| V | D_V - V_REF | V_IN | 2 Mohm | 5 Mohm (copy 1/2) | 1.7 Mohm | 101 mV |
+| I | D_I - V_REF | D_V - V_REF | 0.25 Mohm | 0.5 Mohm | 0.95 Mohm | 113 mV |
 
-Divider I's output resistor is 0.848 Mohm instead of the 1.06 Mohm of the ideal ratio, because
-the two dividers differ by about 25% at the 20 uW MPP inputs. With it they agree within 0.1% at
-typical, 0.9% at slow_cold and 2.6% at fast_hot (divider bench, signoff sim). Most of the
-remaining transfer error (divider_transfer) is the translinear core's factor, which falls by half
-over divider I's numerator range for a reason not yet found (`doc/failures.md`).
+Divider I's output resistor would be 1.06 Mohm for the ideal ratio, and 0.848 Mohm balances the
+two dividers on ideal inputs at the 20 uW MPP, because they differ by about 25% there. It is
+0.95 Mohm, set in the whole circuit at typical: at 0.848 Mohm the loop took no step toward
+V_MPP from 12% above it at 20 uW (`doc/failures.md`). On the ideal inputs divider I now reads
+11.7% high at typical, 10.7% at slow_cold and 8.9% at fast_hot (divider bench, CI run), and this
+trim stands in for the chain's D_I error. Most of the remaining transfer error
+(divider_transfer) is the translinear core's factor, which falls by half over divider I's
+numerator range for a reason not yet found.
 
 The comparator has a PMOS-input preamp with a gain of about 3.5 on the analog rail, an equalizer
 that clears its memory after each decision, and a PMOS-input StrongARM with an SR latch on V_CTRL.
@@ -148,16 +152,20 @@ of standard-VT PMOS and larger signals, which is the next step after the chain c
 ## Current budget
 
 The control current measured by the steady bench is the current that the selector passes into
-V_CTRL: 15.2 uA at typical and 1.6 V, against 13 uA (CI run). The analog part, from the cells' bias
-ratios, is about 10 uA (bias and V_REF 2.6, buffer 2.3, D_V 1.4, D_I 1.4, dividers 2.0,
+V_CTRL: 11.9 uA at typical and 1.6 V, against 13 uA (CI run). The analog part, from the cells'
+bias ratios, is about 10 uA (bias and V_REF 2.6, buffer 2.3, D_V 1.4, D_I 1.4, dividers 2.0,
 comparator 0.4); the rest is the clock generator, the pump drivers, the logic buffers and the
-selector, which have not been broken down yet.
+selector. The CI run of commit c466228 gave 15.2 uA. Which of the changes since (the
+differentiators' switch drive, D_I's Miller capacitor, the divider's bleeds) saved the 3.3 uA has
+not been broken down.
 
 ## What is not working yet
 
-The loop steps the right way from one side of V_MPP and not from the other, because D_I converges
-in about 16 pump cycles, while the first vote comes about 6 cycles after the pump restarts and a
-thresh step lasts 6. The threshold rows, the function rows, the wake decisions and the control
-current are listed in `signoff/pending` with their figures from the CI run. The next step is a D_I
-loop that keeps its state through the park, so that each window continues the last one instead of
-restarting from rest, and then the converter offsets.
+At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, and the first
+decision after a wake-up is right, but the 20 uW threshold lies outside the -6 to +6% sweep and
+the corners decide on one side whatever V_IN is. D_I does not follow its signal: it reads 2.2
+times its value at 20 uW and 0.69 times at 100 uW, for the three reasons above, and divider I's
+output resistor is trimmed in the whole circuit at typical to stand in for that error. The next
+step is D_V's settling inside D_I's window and its isolation from D_I's release, then R_F's
+poly capacitance, and then the converter offsets. `signoff/pending` lists every row with its
+figure from the CI run.
