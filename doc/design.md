@@ -163,7 +163,9 @@ not been broken down.
 
 At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, and the first
 decision after a wake-up is right, but the 20 uW threshold lies outside the -6 to +6% sweep and
-the corners decide on one side whatever V_IN is. D_I does not follow its signal: it reads 2.2
+the corners decide on one side whatever V_IN is. In a scratch rerun of the 20 uW thresh deck the
+held D_I stayed between 4.1 and 6.2 mV over the whole sweep, about 0.23 D_V, so divider I sat
+near twice divider V at every step. D_I does not follow its signal: it reads 2.2
 times its value at 20 uW and 0.69 times at 100 uW, for the three reasons above, and divider I's
 output resistor is trimmed in the whole circuit at typical to stand in for that error. The next
 step is D_V's settling inside D_I's window and its isolation from D_I's release, then R_F's
