@@ -171,7 +171,7 @@ def decisions(time, phase, above, vdd):
     return captures, np.interp(captures, time, above) > 0.5 * vdd
 
 
-def code_sweep(data, vdd, steps, step_s, settle_s, lead_s=0.0):
+def code_sweep(data, vdd, steps, step_s, settle_s, lead_s):
     """(cycle-mean V_IN, share of "above") for each code step, after it has settled. The first
     step is lead_s longer than the others."""
     captures, above = decisions(data["time"], data["phase"], data["above"], vdd)

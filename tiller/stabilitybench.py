@@ -79,8 +79,8 @@ STATES = [("both parked", 1, 1, 0),
 
 
 def chain_parameters():
-    """The differentiator parameters and Miller-capacitor wiring of the top level, so that the
-    bench measures the same loops. Ports: in out drive comp park vref ibias vdda vss."""
+    """{name: (parameters, bench node of the Miller capacitor)} for the top level's differentiators,
+    so that the bench measures the same loops. Ports: in out drive comp park vref ibias vdda vss."""
     top = (ROOT / "cells" / "tiller.spice").read_text()
     found = {}
     for name in ("dv", "di"):
@@ -91,21 +91,17 @@ def chain_parameters():
         if len(ports) != 9:
             raise SystemExit(f"X{name} in cells/tiller.spice has {len(ports)} ports, not 9")
         out, drive, comp = ports[1], ports[2], ports[3]
-        if comp == out:
-            found[name + "comp"] = name
-        elif comp == drive:
-            found[name + "comp"] = name + "_drive"
-        else:
+        if comp not in (out, drive):
             raise SystemExit(f"X{name}'s Miller capacitor ends on {comp}, neither its output nor drive")
-        found[name] = match.group(2).strip()
+        found[name] = (match.group(2).strip(), name if comp == out else name + "_drive")
     return found
 
 
 def deck():
     parameters = chain_parameters()
     head = HEAD
-    for key in ("dv", "di"):
-        head = head.replace(key.upper() + "PARAMS", parameters[key]).replace(key.upper() + "COMP", parameters[key + "comp"])
+    for name, (values, comp) in parameters.items():
+        head = head.replace(name.upper() + "PARAMS", values).replace(name.upper() + "COMP", comp)
     lines = [head.rstrip("\n")]
     plot = 0
     for label, park_v, park_i, sample in STATES:
