@@ -1,5 +1,9 @@
 # TILLER design
 
+Figures marked "CI run" come from the clean-clone CI run of commit c2a56ee, the run behind the
+results table of the README. The CI run of commit b4c81ff, with the same circuits, repeated them
+exactly.
+
 ## How the loop decides
 
 At the maximum power point dP/dV = 0, which during a monotonic ramp of V_IN is the same as
