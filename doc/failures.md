@@ -267,7 +267,8 @@ run's netlist, at typical.
   20 uW (`signoff sim`, B-source bench cell). With R_F back in high_po, D_I reads high at 20 uW
   and the 20 uW sweep says "above" down to -6% with either value. At 0.848 Mohm the loop then
   took no step toward V_MPP from 12% above it at 20 uW and the first decision after wake at 100 uW
-  was wrong (`signoff sim` steer and wake, typical), while 0.95 Mohm gave 3 and 4 steps and every
+  was wrong (`signoff sim` steer and wake, typical; the 100 uW steer run from above also stopped
+  with "Timestep too small" in a pump driver), while 0.95 Mohm gave 3 and 4 steps and every
   wake decision right at typical (whole signoff run). The resistor stays at 0.95 Mohm as a
   whole-circuit trim at typical.
 
