@@ -48,9 +48,9 @@ XMcmp ib_cmp ib_cmp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=6 nf=1 ad=2.32 a
 * chain
 * The second run moves D_I's reference, and so its park node, 1 mV above V_REF through Vpark.
 Xbuf vin vcm vbuf ib_buf vdda 0 buffer
-Xdv vbuf dv dv_drive dv blank1 vref ib_dv vdda 0 differentiator tau=2.5u cs=1p tfb=0.6u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=6 rz=100
+Xdv vbuf dv dv_drive dv blank1 vref ib_dv vdda 0 differentiator tau=2.5u cs=1p tfb=0.5u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=6 rz=100 fsw=0.4
 Vpark vref vref_di dc 0
-Xdi dv di di_drive di_drive blank2 vref_di ib_di vdda 0 differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=8 rz=300
+Xdi dv di di_drive di_drive blank2 vref_di ib_di vdda 0 differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=8 rz=300 fsw=0.2
 
 * filtered V_IN, 10 us, as in the top level
 XRf vin vinf 0 sky130_fd_pr__res_high_po w=0.5 l=507

@@ -1,14 +1,15 @@
 * Differentiator parked on its own summing node, out = V_REF - tau d(in)/dt
 .subckt differentiator in out drive comp park vref ibias vdda vss tau=2.5u cs=1p tfb=0.7u ch=2p rs=1k rin=1k n2=3
-+ wi=8 li=1 wm=8 lm=1 cc=6 rz=100
++ wi=8 li=1 wm=8 lm=1 cc=6 rz=100 fsw=0.3
 
 * R_F stays at 3 Mohm or less. The poly's own capacitance (about 0.14 fF per kohm) turns a larger
 * R_F into an RC line slower than the loop, so tau comes from C_S instead. R_F is not xhigh_po:
 * that model's voltage coefficient turns negative at large voltages, and a slow_cold run settled
 * with D_V's R_F units at hundreds of volts.
 .param rf={tau/cs}
-.param lunit={rf/10/975 - 0.247}
-.param cpar={10*0.138e-15*lunit}
+.param la={fsw*rf/5/975 - 0.247}
+.param lb={(1-fsw)*rf/5/975 - 0.247}
+.param cpar={0.138e-15*(rf/975 - 2.47)}
 .param ck={cpar/6}
 .param cfb={tfb/rf - ck}
 .param sidecs={(sqrt(0.58 + 8e15*cs) - 0.76)/4}
@@ -32,17 +33,24 @@ Xoonb park parkd vss vss vdda vdda out_onb sky130_fd_sc_hd__or2_1
 XRin in cin vss sky130_fd_pr__res_high_po w=0.35 l={rin/975}
 XCs cin sum sky130_fd_pr__cap_mim_m3_1 w={sidecs} l={sidecs}
 
-* feedback resistor in ten units
-XRf1 drive rf1 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf6 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf9 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
-XRf10 rf9 sum vss sky130_fd_pr__res_high_po w=0.35 l={lunit}
+* feedback resistor in ten units, split by a switch that opens while parked
+* Parked, the out-side part (fsw of R_F) floats at the held output and the sum-side part at the
+* summing node. At release the poly's own charge then moves mostly inside R_F instead of being
+* drawn through the held output and the summing node. fsw is set in the sense bench from D_I at
+* 20 and 100 uW (design notes, "Sensing chain"); the plain line reads high at 20 uW, and an even
+* split reads low.
+XRf1 out rf1 vss sky130_fd_pr__res_high_po w=0.35 l={la}
+XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l={la}
+XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l={la}
+XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l={la}
+XRf5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l={la}
+XMfn rf5 out_on rf5s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMfp rf5 out_onb rf5s vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRf6 rf5s rf6 vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+XRf7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+XRf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+XRf9 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l={lb}
+XRf10 rf9 sum vss sky130_fd_pr__res_high_po w=0.35 l={lb}
 
 * The poly's own capacitance makes R_F look like R_F in parallel with -C_par/6. This capacitor
 * cancels it, so the loop sees C_FB alone.

@@ -24,8 +24,8 @@ Xbias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi ib_cmp vref vcm bias
 
 * sensing chain
 Xbuffer vin_core vcm buffered ib_buf vdda vss buffer
-Xdv buffered dv dv_drive dv blank1 vref ib_dv vdda vss differentiator tau=2.5u cs=1p tfb=0.6u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=6 rz=100
-Xdi dv di di_drive di_drive blank2 vref ib_di vdda vss differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=8 rz=300
+Xdv buffered dv dv_drive dv blank1 vref ib_dv vdda vss differentiator tau=2.5u cs=1p tfb=0.5u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=6 rz=100 fsw=0.4
+Xdi dv di di_drive di_drive blank2 vref ib_di vdda vss differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=8 rz=300 fsw=0.2
 
 * V_IN mean for the voltage-ratio divider: 330 kohm and 30 pF, 10 us
 XRvin vin_core vin_filtered vss sky130_fd_pr__res_high_po w=0.5 l=507

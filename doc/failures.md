@@ -272,6 +272,53 @@ run's netlist, at typical.
   wake decision right at typical (whole signoff run). The resistor stays at 0.95 Mohm as a
   whole-circuit trim at typical.
 
+## Sensing chain, fourth pass
+
+"Scratch" runs are plain ngspice on a copy of the `signoff sim ... sense --corner typical` run
+folder with one netlist edit each, scored with the sense post over the last six cycles; D_I is
+given at 20 and 100 uW against 3.05 and 59.8 mV.
+
+- **D_I read 6.3 to 6.7 mV at 20 uW and 40 mV at 100 uW.** A first-order model of the chain
+  (D_V of 0.6 us and D_I of 1.2 us, parked and released at the bench's edges, fed with the
+  simulated V_IN) reads 2.5 and 34 mV; the same model fed with the simulated D_V reads 13 mV at
+  20 uW. So the error at 20 uW is in D_V's waveform inside D_I's window, not in D_I. Taking D_I's
+  input from an ideal copy of D_V (a diagnostic only) made D_V's slope at D_I's release -0.272
+  against -0.274 mV/us and D_I 4.1 and 47 mV. Most of D_V's error was therefore its own slow
+  recovery from release, made slower and larger by D_I's 3.3 pF on its output.
+- **Measured and ruled out (scratch).** An ideal analog rail left D_I at 20 uW unchanged (the
+  50 uV steps of the rail at each release are not the cause). Removing either sample-and-hold,
+  or adding input-side dummies to them, left D_I within 0.5 mV of where it was. D_V's hold
+  capacitor at 2 and 4 pF, its second stage at twice the current, D_I's input resistor at 50 and
+  150 kohm, a PMOS source follower between D_V and D_I (0.5 and 1 uA), a Kelvin park of D_V on its
+  summing node, and D_I's C_S at 6.6 and 10 pF each moved 20 uW and 100 uW apart or both away.
+- **R_F's poly charge at release.** While parked, R_F ran from the OTA output, which sits at
+  V_REF, to the summing node, so at release its own capacitance (0.35 pF in D_V, 0.42 pF in D_I)
+  had to charge to the held level through the held output and the summing node, a kick
+  proportional to the signal. R_F now runs from the held output and is split by a small switch
+  that opens while parked. With the switch at mid-line the kick changed sign (D_I -0.44 and
+  22 mV); its place, the fraction fsw of R_F on the output side, was set at 0.4 in D_V, with
+  R_F C_FB of D_V at 0.5 us instead of 0.6, and 0.2 in D_I (scratch trials of fsw 0.2 to 0.45 in
+  each): D_I 3.06 and 39.4 mV, D_V -0.4 and +4.6%. The sense bench then gave di_err_pct +3.9
+  and -31.7% and dv_err_pct -0.4 and +4.6% (`signoff sim`, typical), and D_I reaches 90% in 6
+  cycles instead of 8. The stability bench gives 50 degrees or more in every state at the three
+  corners.
+
+- **With D_V's R_F C_FB at 0.35 us and fsw 0.5 the first decision after wake was wrong at 20 uW
+  from below (`signoff sim` wake, typical).** That setting, near the damping the architecture
+  asks for, gave D_I +20% and -12% in scratch sense runs and thresholds of +1.7, -2.0 and -2.7%
+  (thresh, typical), but divider I was still falling from its start-up value at the first
+  decision. D_V stays at 0.5 us and fsw 0.4, where that decision is right and divider I at
+  100 uW from below sits near 1 mV at the first decision (wake_divider_i, listed).
+- **D_V read low and crept for tens of microseconds after wake (scratch copies of the wake runs,
+  typical, D_V, D_I and V_CM saved).** V_CM rose from 0.744 to 0.767 V between 42 and 58 us at
+  20 uW, settling with a time constant of about 13 us, and the buffer puts twice its slope on
+  V_IN's: about 6 mV off D_V at 50 us. With V_CM's 1.4 pF capacitor left out (a diagnostic only)
+  D_V at 100 uW from below settled by 40 us and the held D_I came out positive (9.8 mV at 56 us,
+  against about 8 mV ideal), where it had read -3 to -5 mV. The capacitor stays: it filters the
+  3.9 Mohm string's noise, which the two differentiators raise with frequency (about 0.8 mV rms
+  on D_I with it, estimated from 4kT/R, the capacitance and both R_F C_FB, and about 5 mV with
+  0.3 pF). A faster start of V_CM is open.
+
 ## Divider, second design
 
 - **The nine-MOSFET core took 10 to 20 us to settle and did not start by the first decision.** It
