@@ -37,7 +37,7 @@ XCs cin sum sky130_fd_pr__cap_mim_m3_1 w={sidecs} l={sidecs}
 * Parked, the out-side part (fsw of R_F) floats at the held output and the sum-side part at the
 * summing node. At release the poly's own charge then moves mostly inside R_F instead of being
 * drawn through the held output and the summing node. fsw is set in the sense bench from D_I at
-* 20 and 100 uW (design notes, "Sensing chain"); the plain line reads high at 20 uW, and an even
+* 20 and 100 uW (TILLER design, "Sensing chain"); the plain line reads high at 20 uW, and an even
 * split reads low.
 XRf1 out rf1 vss sky130_fd_pr__res_high_po w=0.35 l={la}
 XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l={la}

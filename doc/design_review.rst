@@ -134,13 +134,13 @@ part is listed in ``signoff/pending``.
    * - 17
      - fatal
      - V_REF fed both OTAs and took the parked C_S and R_F of both differentiators, so it rose by 0.6 to 2.7 mV in each blank and crept back during D_I's window; D_V then climbed at +5 to +25 mV/us where the true slope was negative.
-     - Nothing switched touches V_REF: the differentiators park on their own summing nodes, and V_REF comes from a flipped follower. It moves 2.4 uV at 20 uW and 17 uV at 100 uW inside the window at typical, so the 5 uV aim is not met at 100 uW.
+     - Nothing switched touches V_REF: the differentiators park on their own summing nodes, and V_REF comes from a flipped follower. It moves 2.2 uV at 20 uW and 14 uV at 100 uW inside the window at typical, so the 5 uV aim is not met at 100 uW.
      - sense (vref_excursion_uv, row sense_vref)
    * - 18
      - fatal
      - A park node other than the summing node itself multiplies any difference between it and V_REF + V_OS by C_S/C_FB at every release.
      - Each differentiator parks on its own summing node: the OTA closes on its input, its output is cut from the held node, C_FB and a hold capacitor keep the output.
-     - sense second run with 1 mV forced into D_I's park path (park_shift_mv, row sense_park): D_I moves by 1.0 mV
+     - sense second run with 1 mV forced into D_I's park path (park_shift_mv, row sense_park): D_I moves by 1.005 and 1.03 mV
    * - 19
      - fatal
      - Phase 1 ended at the CLK rise while the holds still tracked, so C_F left V_IN inside the sample.
@@ -149,12 +149,12 @@ part is listed in ``signoff/pending``.
    * - 20
      - fatal
      - OTAs of about 2 MHz left D_I at a fraction of its value, and the bench measured only the light-load state.
-     - The stability bench measures every loop in four switch states at all corners (47.7 degrees or more). D_I's Miller capacitor ends on its OTA output, and D_I reaches 90% in 8 pump cycles; its gain is still off (sense_di), which is open.
+     - The stability bench measures every loop in four switch states at all corners (50.3 degrees or more). D_I's Miller capacitor ends on its OTA output, and D_I reaches 90% in 6 pump cycles. R_F runs from the held output and is split by a switch while parked; D_I is within its row at typical (+3.9 and -32%) and open at slow_cold (sense_di).
      - stability; sense (di_cycles_90); wake_decision
    * - 21
      - serious
      - R_F C_FB of 0.3 to 0.4 us gave 25 to 43 degrees.
-     - R_F C_FB of 0.6 us for D_V and 1.2 us for D_I, measured in every state.
+     - R_F C_FB of 0.5 us for D_V and 1.2 us for D_I, measured in every state (57.9 degrees or more for D_V). 0.35 us for D_V gave a wrong first decision after wake (Design failures).
      - stability_diff_v, stability_diff_i
    * - 22
      - fatal
@@ -199,12 +199,12 @@ part is listed in ``signoff/pending``.
    * - 30
      - serious
      - CI took 65 minutes on 8 cores and about 290 CPU minutes for five benches.
-     - Well and gate capacitance in the pump, no step limit in the startup bench, cheaper comparator and divider benches, fewer saved nodes; the CPU time of each bench is in doc/ci-time.md, from the CI run.
-     - doc/ci-time.md
+     - Well and gate capacitance in the pump, no step limit in the startup bench, cheaper comparator and divider benches, fewer saved nodes; the CPU time of each bench is in the CI time table, from the CI run.
+     - CI time table
    * - 31
      - minor
      - thresh stepped the code one way while V_IN and the dividers lagged by 13 to 20 us.
-     - The code now steps 200 ns after a pair's CLK rise, as mppt_ctrl moves it, with a 17.2 us lead-in before the first step. The dividers settle in about 5.3 us, and D_I in about 8 pump cycles, so the first step of the 20 uW sweep still reads D_I's start-up.
+     - The code now steps 200 ns after a pair's CLK rise, as mppt_ctrl moves it, with a 17.2 us lead-in before the first step. The dividers settle in about 5.3 us, and D_I in about 6 pump cycles, so the first step of the 20 uW sweep still reads D_I's start-up.
      - threshold
    * - 32
      - serious

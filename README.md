@@ -26,14 +26,15 @@ way in `doc/failures.md`, and the CPU time of every bench in `doc/ci-time.md`.
 
 Every block exists at transistor level on the kit's devices, and the whole circuit runs with the
 controller co-simulated in Icarus, judged by `signoff run` alone. At typical the loop steps toward
-the maximum power point from 12% off on both sides at 20 and 100 uW, tracks at 99%, and takes the
-right first decision after a wake-up. D_I does not follow its signal yet (2.2 times its value at
-20 uW, 0.69 times at 100 uW), so the 20 uW threshold lies outside the sweep, the corners decide on
-one side, and divider I carries a gain trim set in the whole circuit at typical.
+the maximum power point from 12% off on both sides at 20 and 100 uW, tracks at 99%, finds its
+decision threshold within 3% of V_MPP at 20, 50 and 100 uW, and takes the right first decision
+after a wake-up. D_V and D_I are within their sense rows at typical. The corners still decide on
+one side, divider I has not started by the first decision at 100 uW from below, and divider I
+carries a gain trim set in the whole circuit at typical.
 
 ## Results
 
-Figures of the CI run of commit c2a56ee on a clean clone (`bash .ci/run`, which runs
+Figures of the CI run of commit 28c38f6 on a clean clone (`bash .ci/run`, which runs
 `signoff run signoff/tiller.toml`), from the schematic view with estimated wire loads. A figure
 lists the corners in the order of the corners column; where a row has several light levels or
 sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, and this run ends in
@@ -41,22 +42,22 @@ sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, a
 
 | row | limit | figure | run | corners | view | status |
 |---|---|---|---|---|---|---|
-| function_typical | at least 3 | 20 uW: 3 from below, 4 from above; 100 uW: 4 and 4 | CI | typical | schematic | met |
-| function_corners | at least 3 | typical as above; slow_cold 1, 2, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| track_typical | at least 93% | 99 | CI | typical | schematic | met |
-| track_corners | at least 90% | 99, 99.5, 99.1 | CI | typical, slow_cold, fast_hot | schematic | met |
-| threshold | -6 to 6% | typical: none (20 uW), -0.95% (50 uW), -1.7% (100 uW); none in the six corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
-| threshold_mismatch | -6 to 6% | -4.9 to +4.0% in 7 of 24 samples, none in 17 | CI | typical | schematic | not met |
-| ripple_shift | at most 2% | none in the 6 runs; at 100 uW typical the rippled run says "below" over the whole sweep | CI | typical, slow_cold, fast_hot | schematic | not met |
+| function_typical | at least 3 | 20 uW: 4 from below, 3 from above; 100 uW: 4 and 4 | CI | typical | schematic | met |
+| function_corners | at least 3 | typical as above; slow_cold 3, 1, 4, 0; fast_hot 0, 4, 0, 4 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| track_typical | at least 93% | 99.2 | CI | typical | schematic | met |
+| track_corners | at least 90% | 99.2, 99.5, 99 | CI | typical, slow_cold, fast_hot | schematic | met |
+| threshold | -6 to 6% | typical: +0.59% (20 uW), -0.95% (50 uW), -2.7% (100 uW); none in the six corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
+| threshold_mismatch | -6 to 6% | -6.7 to +3.4% in 10 of 24 samples, none in 14 | CI | typical | schematic | not met |
+| ripple_shift | at most 2% | none in the 6 runs; at typical the rippled runs say "below" over almost the whole sweep | CI | typical, slow_cold, fast_hot | schematic | not met |
 | wake_time | at most 50 us | 46.2, 46.3, 46.1 | CI | typical, slow_cold, fast_hot | schematic | met |
 | wake_decision | at least 1 | right in the 4 runs at typical; wrong in 4 of the 8 corner runs | CI | typical, slow_cold, fast_hot | schematic | not met |
 | wake_divider_v | at least 1 | started in every run but 2 at slow_cold, 20 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
-| wake_divider_i | at least 1 | started in every run but 2 at slow_cold, 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
-| efficiency | at least 45% | 57.3, 59, 50.1 | CI | typical, slow_cold, fast_hot | schematic | met |
-| control_current | at most 13 uA | 11.9 | CI | typical | schematic | met |
-| stability_buffer | at least 45 deg | 65.2 to 99, 65.4 to 73.9, 64.1 to 72.5 | CI | typical, slow_cold, fast_hot | schematic | met |
-| stability_diff_v | at least 45 deg | 60.8 to 94.9, 51.6 to 72.6, 60.7 to 96.3 | CI | typical, slow_cold, fast_hot | schematic | met |
-| stability_diff_i | at least 45 deg | 52.6 to 66.4, 109 to 132, 47.7 to 66.5 | CI | typical, slow_cold, fast_hot | schematic | met |
+| wake_divider_i | at least 1 | started in every run but 100 uW from below at typical and 2 at slow_cold, 100 uW | CI | typical, slow_cold, fast_hot | schematic | not met |
+| efficiency | at least 45% | 57.4, 58.4, 49 | CI | typical, slow_cold, fast_hot | schematic | met |
+| control_current | at most 13 uA | 11.96 | CI | typical | schematic | met |
+| stability_buffer | at least 45 deg | 65.8 to 92.5, 67 to 84.2, 64.7 to 96.1 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_v | at least 45 deg | 61.6 to 89.4, 57.9 to 86.7, 61.3 to 89.2 | CI | typical, slow_cold, fast_hot | schematic | met |
+| stability_diff_i | at least 45 deg | 55.5 to 66.5, 102 to 123, 50.3 to 66.4 | CI | typical, slow_cold, fast_hot | schematic | met |
 | startup_bias | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
 | startup_selector | at least 1 | 1 in every run, both ramps | CI | typical, slow_cold, fast_hot | schematic | met |
 | model_accuracy | at least 95% | not built |  |  |  | not built |
@@ -67,10 +68,10 @@ sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, a
 | flow_violations | at most 0 | not built |  |  |  | not built |
 | flow_setup | at least 0 ns | not built |  |  |  | not built |
 | flow_hold | at least 0 ns | not built |  |  |  | not built |
-| sense_dv | -5 to 5% | -1.06 to 3.66, 22.1 to 24.9, -20.5 to -14.2 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_di | -35 to 35% | -31.1 to 115, -18.2 to 655, -36 to 11.9 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_vref | at most 5 uV | 2.42 to 17.3, 5.12 to 24.3, 6.89 to 71.5 | CI | typical, slow_cold, fast_hot | schematic | not met |
-| sense_park | 0.8 to 1.2 mV | 1.01 to 1.05, 0.76 to 1.25, 0.986 to 1.12 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_dv | -5 to 5% | -0.39 to 4.59, 41.4 to 58.3, -20.8 to -14.9 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_di | -35 to 35% | -31.7 to 3.91, 80.8 to 425, -31.5 to 27.4 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_vref | at most 5 uV | 2.19 to 14.4, 3.95 to 20.4, 6.27 to 68.8 | CI | typical, slow_cold, fast_hot | schematic | not met |
+| sense_park | 0.8 to 1.2 mV | 1.01 to 1.03, 1.18 to 1.95, 1.3 to 1.41 | CI | typical, slow_cold, fast_hot | schematic | not met |
 | divider_transfer | -5 to 5% | 29.8, 30.3, 27.6 | CI | typical, slow_cold, fast_hot | schematic | not met |
 | divider_settle | at most 4000 ns | 5221, 5521, 5321 | CI | typical, slow_cold, fast_hot | schematic | not met |
 | divider_startup | at most 30 us | 20.4, 23.6, 16.9 | CI | typical, slow_cold, fast_hot | schematic | met |

@@ -1,8 +1,7 @@
 # TILLER design
 
-Figures marked "CI run" come from the clean-clone CI run of commit c2a56ee, the run behind the
-results table of the README. The CI run of commit b4c81ff, with the same circuits, repeated them
-exactly.
+Figures marked "CI run" come from the clean-clone CI run of commit 28c38f6, the run behind the
+results table of the README.
 
 ## How the loop decides
 
@@ -55,7 +54,7 @@ Each differentiator parks on its own summing node. While parked, the OTA closes 
 its output is cut from the held output node, and C_FB and a 0.5 pF hold capacitor keep that node
 where the window left it. The summing node follows the OTA input through R_S, which keeps the
 large C_S out of the unity-gain loop. At release the OTA output joins the held node again. These
-details make that release clean, and each was found in a transient (see `doc/failures.md`):
+details make that release clean, and each was found in a transient (see Design failures):
 
 - D_V's Miller capacitor ends on the held output, so stage 1 already sits where the output returns
   to. D_I's ends on the OTA output instead. On the held node, D_I's large input pair loads the
@@ -63,9 +62,12 @@ details make that release clean, and each was found in a transient (see `doc/fai
   cross over near 0.9 MHz.
 - R_F is at most 3 Mohm of high_po. The poly's own capacitance (about 0.14 fF per kohm at
   w = 0.35 um) turns a 30 Mohm R_F into an RC line of about 130 us, so tau comes from C_S (1 pF
-  for D_V, 3.3 pF for D_I). That capacitance still puts about 0.23 D_V onto D_I at release. The
-  xhigh_po resistor, 7.5 times shorter, took most of that away, but its model settled at
-  hundreds of volts in a slow_cold run and was dropped.
+  for D_V, 3.3 pF for D_I). R_F runs from the held output and a small CMOS switch splits it while
+  parked: the output-side part (fsw of R_F) floats at the held level and the sum-side part at the
+  summing node, so at release the poly's charge moves mostly inside the line. With R_F from the
+  OTA output, parked at V_REF, that charge was drawn through the held output and the summing node,
+  and D_V recovered from its release so slowly that D_I read 2.2 times its value at 20 uW. fsw is
+  0.4 in D_V and 0.2 in D_I, set in the sense bench (Design failures, "Sensing chain, fourth pass").
 - The park and output switches are driven break-before-make from a poly-RC delay of about 5 ns
   and four kit gates, so the OTA never drives its own input and the held node at once.
 - The D_V park ends 0.6 us after phase rises, and its delay RC is emptied while phase is low, so
@@ -73,10 +75,10 @@ details make that release clean, and each was found in a transient (see `doc/fai
 
 | cell | tau | C_S | R_F | R_F C_FB | R_S | input R | OTA pair, mirror | C_C, ends on |
 |---|---|---|---|---|---|---|---|---|
-| D_V | 2.5 us | 1 pF | 2.5 Mohm | 0.6 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT | 6 x 6 um, held output |
-| D_I | 10 us | 3.3 pF | 3 Mohm | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT | 8 x 8 um, OTA output |
+| D_V | 2.5 us | 1 pF | 2.5 Mohm, fsw 0.4 | 0.5 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT | 6 x 6 um, held output |
+| D_I | 10 us | 3.3 pF | 3 Mohm, fsw 0.2 | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT | 8 x 8 um, OTA output |
 
-The 1 mV forced into D_I's park path moves D_I by 1.0 mV at 20 and 100 uW (sense bench,
+The 1 mV forced into D_I's park path moves D_I by 1.005 and 1.03 mV at 20 and 100 uW (sense bench,
 typical, CI run), where a park off the summing node would multiply it by C_S/C_FB.
 
 ## Signal levels
@@ -87,15 +89,15 @@ fitted slope of V_IN, the ideal D_I comes from the cell current's slope and curv
 
 | light | D_V - V_REF | ideal | D_I - V_REF | ideal | D_V slope at D_I's release | ideal |
 |---|---|---|---|---|---|---|
-| 20 uW | 25.3 mV | 25.6 mV | 6.5 mV | 3.05 mV | -0.69 mV/us | -0.27 mV/us |
-| 100 uW | 104.0 mV | 100.3 mV | 41.2 mV | 59.8 mV | -3.52 mV/us | -3.90 mV/us |
+| 20 uW | 25.5 mV | 25.6 mV | 3.16 mV | 3.05 mV | -0.36 mV/us | -0.27 mV/us |
+| 100 uW | 104.9 mV | 100.3 mV | 40.9 mV | 59.8 mV | -3.78 mV/us | -3.90 mV/us |
 
-The 50 uW point has not been run in the sense bench. D_I reads 2.2 times its ideal at 20 uW and
-0.69 times at 100 uW, and it reaches 90% of its converged value in 8 pump cycles. Three effects
-were measured at release (`doc/failures.md`): R_F's poly capacitance puts about 0.23 D_V onto
-D_I, the summing node moves by about 1 mV and reaches the output about 9 times, and D_V is still
-settling from its own release inside D_I's window, so its slope there is -0.69 mV/us against
--0.27 at 20 uW. An ideal 1.2 us D_I fed with the simulated D_V would read 40.7 mV at 100 uW.
+The 50 uW point has not been run in the sense bench. D_I reads 1.04 times its ideal at 20 uW
+and 0.68 times at 100 uW (the last cycle shown; the row takes the worst of the last six), and it
+reaches 90% of its converged value in 6 pump cycles. At 100 uW most of the shortfall is the
+chain's timing itself: a first-order model of the chain with these release edges, fed with the
+simulated V_IN, reads 34 mV there, because D_I averages a curvature that grows over its window
+and D_V is still climbing from its held value (Design failures, "Sensing chain, fourth pass").
 
 ## Reference
 
@@ -103,8 +105,8 @@ V_REF comes from an NMOS diode at 200 nA and is copied onto the V_REF line by a 
 with 2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
 shunts. A scratch deck with ideal bias currents put its output conductance at 110 to 200 uS at
 1 kHz (the plan aimed at 300 uS). V_REF is 0.43, 0.50 and 0.56 V at fast_hot, typical and
-slow_cold (startup bench, signoff sim of an earlier state of this design), and it moves by 2.4 uV
-at 20 uW and 17 uV at 100 uW inside the sensed window (sense bench, typical, CI run).
+slow_cold (startup bench, signoff sim of an earlier state of this design), and it moves by 2.2 uV
+at 20 uW and 14 uV at 100 uW inside the sensed window (sense bench, typical, CI run).
 
 ## Decision core
 
@@ -126,7 +128,7 @@ the loop stable over the whole input range.
 Divider I's output resistor would be 1.06 Mohm for the ideal ratio, and 0.848 Mohm balances the
 two dividers on ideal inputs at the 20 uW MPP, because they differ by about 25% there. It is
 0.95 Mohm, set in the whole circuit at typical: at 0.848 Mohm the loop took no step toward
-V_MPP from 12% above it at 20 uW (`doc/failures.md`). On the ideal inputs divider I now reads
+V_MPP from 12% above it at 20 uW (Design failures). On the ideal inputs divider I now reads
 11.7% high at typical, 10.7% at slow_cold and 8.9% at fast_hot (divider bench, CI run), and this
 trim stands in for the chain's D_I error. Most of the remaining transfer error
 (divider_transfer) is the translinear core's factor, which falls by half over divider I's
@@ -156,7 +158,7 @@ of standard-VT PMOS and larger signals, which is the next step after the chain c
 ## Current budget
 
 The control current measured by the steady bench is the current that the selector passes into
-V_CTRL: 11.9 uA at typical and 1.6 V, against 13 uA (CI run). The analog part, from the cells'
+V_CTRL: 11.96 uA at typical and 1.6 V, against 13 uA (CI run). The analog part, from the cells'
 bias ratios, is about 10 uA (bias and V_REF 2.6, buffer 2.3, D_V 1.4, D_I 1.4, dividers 2.0,
 comparator 0.4); the rest is the clock generator, the pump drivers, the logic buffers and the
 selector. The CI run of commit c466228 gave 15.2 uA. Which of the changes since (the
@@ -165,13 +167,14 @@ not been broken down.
 
 ## What is not working yet
 
-At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, and the first
-decision after a wake-up is right, but the 20 uW threshold lies outside the -6 to +6% sweep and
-the corners decide on one side whatever V_IN is. In a scratch rerun of the 20 uW thresh deck the
-held D_I stayed between 4.1 and 6.2 mV over the whole sweep, about 0.23 D_V, so divider I sat
-near twice divider V at every step. D_I does not follow its signal: it reads 2.2
-times its value at 20 uW and 0.69 times at 100 uW, for the three reasons above, and divider I's
-output resistor is trimmed in the whole circuit at typical to stand in for that error. The next
-step is D_V's settling inside D_I's window and its isolation from D_I's release, then R_F's
-poly capacitance, and then the converter offsets. `signoff/pending` lists every row with its
-figure from the CI run.
+At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, the
+threshold lies at +0.59, -0.95 and -2.7% of V_MPP at 20, 50 and 100 uW, and the first decision
+after a wake-up is right, but the corners decide on one side whatever V_IN is. At slow_cold D_V
+reads 41 to 58% high and D_I up to 5 times its value, because D_V's release transient has not
+settled by the sample. After a wake-up V_CM settles with a time constant of about 13 us, so D_V
+reads low and creeps through the first decisions, and at 100 uW from below the held D_I reads
+-3 to -5 mV where it should be about +8 mV: divider I sits near 1 mV at the first decision. A
+faster start of V_CM that keeps its filtering of the string's noise is the next step, then the
+corners of D_V's settling, then the converter offsets. Divider I's output resistor is still the
+whole-circuit trim set while D_I read 2.2 times its value at 20 uW. `signoff/pending` lists every
+row with its figure from the CI run.
