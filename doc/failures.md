@@ -319,6 +319,18 @@ given at 20 and 100 uW against 3.05 and 59.8 mV.
   on D_I with it, estimated from 4kT/R, the capacitance and both R_F C_FB, and about 5 mV with
   0.3 pF). A faster start of V_CM is open.
 
+- **A bypassed V_CM filter did not start V_CM faster (scratch copy of the wake run, typical,
+  20 uW from below).** The string was moved to its own node, a second 7.8 Mohm string that
+  carries no current and the 1.4 pF capacitor filtered it into V_CM, and a switch across the
+  filter closed for the first 20 us after PD release (a 100 nA copy charging 2.9 pF into a
+  long-channel inverter). While the switch is closed the capacitor hangs on the string node, so
+  that node rose with the same 13 us as before (0.51 V at 18 us, 0.70 V at 36 us against 0.76 V)
+  and V_CM then lagged it through the filter; the first decision was wrong at 20 uW from below and
+  divider V had not started at 20 uW from above. It was taken out. A faster start needs the level
+  itself from a lower impedance while it starts, and a ratio of currents or resistors that sets it
+  brings the mirror mismatch (about 6% sigma for the 2/8 LVT devices from the kit's constant) into
+  the level at the end of the start.
+
 ## Divider, second design
 
 - **The nine-MOSFET core took 10 to 20 us to settle and did not start by the first decision.** It
