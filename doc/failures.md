@@ -307,8 +307,12 @@ given at 20 and 100 uW against 3.05 and 59.8 mV.
   from below (`signoff sim` wake, typical).** That setting, near the damping the architecture
   asks for, gave D_I +20% and -12% in scratch sense runs and thresholds of +1.7, -2.0 and -2.7%
   (thresh, typical), but divider I was still falling from its start-up value at the first
-  decision. D_V stays at 0.5 us and fsw 0.4, where that decision is right and divider I at
-  100 uW from below sits near 1 mV at the first decision (wake_divider_i, listed).
+  decision. R_F C_FB of 0.4 us with fsw 0.45 gave the same pair of wake results, and 0.45 us
+  with fsw 0.45 the same as 0.5 us with fsw 0.4, as did fsw 0.35 at 0.5 us (`signoff sim` wake,
+  typical): the first decision at 20 uW from below and divider I at 100 uW from below trade
+  against each other, because both are read while the chain still settles from the wake (next
+  entry). D_V stays at 0.5 us and fsw 0.4, where that decision is right and divider I at 100 uW
+  from below sits near 1 mV at the first decision (wake_divider_i, listed).
 - **D_V read low and crept for tens of microseconds after wake (scratch copies of the wake runs,
   typical, D_V, D_I and V_CM saved).** V_CM rose from 0.744 to 0.767 V between 42 and 58 us at
   20 uW, settling with a time constant of about 13 us, and the buffer puts twice its slope on
