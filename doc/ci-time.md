@@ -30,6 +30,8 @@ The last line is the user time of the whole `signoff run`, post scripts included
 This run is under the cap of 150 CPU minutes. Every run uses the KLU solver, and the ripple deck
 runs one macro twice instead of two macros at once. A whole signoff run of the same commit outside
 CI, with nothing else of the project running, took 132.9 minutes of user time. The CI run of
+commit 26e5517, with the same circuits and only documents changed, gave the same figures and took
+116.9 minutes. The CI run of
 commit b4c81ff, before R_F was split, took 84.1 minutes, and the CI runs of the four commits
 before it took 89.7 to 132.1 minutes with the same circuits. The split R_F adds two switches and
 two nodes to each differentiator, and thresh now takes 1.15 minutes a run against 0.95 in the
