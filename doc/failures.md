@@ -335,6 +335,18 @@ given at 20 and 100 uW against 3.05 and 59.8 mV.
   brings the mirror mismatch (about 6% sigma for the 2/8 LVT devices from the kit's constant) into
   the level at the end of the start.
 
+- **A start-up follower made V_CM settle by 12 us, but the first decision at 20 uW from below
+  was then wrong (`signoff sim` wake, typical, and a scratch copy with the chain saved).** The
+  string alone set its node within a few us; a second 7.8 Mohm string with no current and the
+  1.4 pF filtered it into V_CM, and a single-stage follower (0.3 uA, off after a 25 us timer)
+  charged the capacitor at the start. V_CM held within 0.3 mV from 24 us on and D_V sat at 23
+  to 24 mV from 27 us, and divider I had started in all four runs. But at 20 uW from below the
+  held D_I was still falling from the pump start's transient at the first decision (8.7 mV at
+  51 us against about 3), and divider I, at 410 mV, still lagged it, so the decision said
+  "above". D_I's R_F C_FB at 0.8 us instead of 1.2 did not change that decision and took D_I at
+  100 uW to -36% (sense, typical). Both were taken out before a whole signoff run; the follower is
+  the start of the V_CM fix, and D_I's recovery from the pump start is the next cause to take.
+
 ## Divider, second design
 
 - **The nine-MOSFET core took 10 to 20 us to settle and did not start by the first decision.** It
