@@ -66,7 +66,8 @@ details make that release clean, and each was found in a transient (see Design f
   parked: the output-side part (fsw of R_F) floats at the held level and the sum-side part at the
   summing node, so at release the poly's charge moves mostly inside the line. With R_F from the
   OTA output, parked at V_REF, that charge was drawn through the held output and the summing node,
-  and D_V recovered from its release so slowly that D_I read 2.2 times its value at 20 uW. fsw is
+  and D_V recovered from its release so slowly that D_I read 2.2 times its value at 20 uW (CI run
+  of c2a56ee). fsw is
   0.4 in D_V and 0.2 in D_I, set in the sense bench (Design failures, "Sensing chain, fourth pass").
 - The park and output switches are driven break-before-make from a poly-RC delay of about 5 ns
   and four kit gates, so the OTA never drives its own input and the held node at once.
@@ -169,12 +170,14 @@ not been broken down.
 
 At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, the
 threshold lies at +0.59, -0.95 and -2.7% of V_MPP at 20, 50 and 100 uW, and the first decision
-after a wake-up is right, but the corners decide on one side whatever V_IN is. At slow_cold D_V
+after a wake-up is right (CI run), but the corners decide on one side whatever V_IN is. At slow_cold D_V
 reads 41 to 58% high and D_I up to 5 times its value, because D_V's release transient has not
-settled by the sample. After a wake-up V_CM settles with a time constant of about 13 us, so D_V
+settled by the sample (CI run). After a wake-up V_CM settles with a time constant of about 13 us, so D_V
 reads low and creeps through the first decisions, and at 100 uW from below the held D_I reads
--3 to -5 mV where it should be about +8 mV: divider I sits near 1 mV at the first decision. A
+-3 to -5 mV where it should be about +8 mV (scratch copies of the wake runs, typical): divider I
+sits near 1 mV at the first decision. A
 faster start of V_CM that keeps its filtering of the string's noise is the next step, then the
 corners of D_V's settling, then the converter offsets. Divider I's output resistor is still the
-whole-circuit trim set while D_I read 2.2 times its value at 20 uW. `signoff/pending` lists every
+whole-circuit trim set while D_I read 2.2 times its value at 20 uW (CI run of c2a56ee).
+`signoff/pending` lists every
 row with its figure from the CI run.
