@@ -25,12 +25,13 @@ faults found in the plan and their fixes are in `doc/design_review.rst`, the fai
 way in `doc/failures.md`, and the CPU time of every bench in `doc/ci-time.md`.
 
 Every block exists at transistor level on the kit's devices, and the whole circuit runs with the
-controller co-simulated in Icarus, judged by `signoff run` alone. At typical the loop steps toward
-the maximum power point from 12% off on both sides at 20 and 100 uW, tracks at 99%, finds its
-decision threshold within 3% of V_MPP at 20, 50 and 100 uW, and takes the right first decision
-after a wake-up. D_V and D_I are within their sense rows at typical. The corners still decide on
-one side, divider I has not started by the first decision at 100 uW from below, and divider I
-carries a gain trim set in the whole circuit at typical.
+controller co-simulated in Icarus, judged by `signoff run` alone. In the CI run of commit 28c38f6
+(the results below), at typical the loop steps toward the maximum power point from 12% off on both
+sides at 20 and 100 uW, tracks at 99%, finds its decision threshold within 3% of V_MPP at 20, 50
+and 100 uW, and takes the right first decision after a wake-up. D_V and D_I are within their sense
+rows at typical. The corners still decide on one side, divider I has not started by the first
+decision at 100 uW from below, and divider I carries a gain trim set in the whole circuit at
+typical.
 
 ## Results
 
