@@ -54,5 +54,5 @@ Against the targets a run in the plan:
 
 The whole-circuit benches (steer, settle, wake, steady, powerdown) and thresh and ripple run at a
 50 ns step limit. With the parts not built yet at their targets the total would reach about 132
-minutes with this run and about 172 with the slowest one above, so thresh (1.3 times its target) and ripple
-has to come down before those parts land.
+minutes with this run and about 172 with the slowest one above, so thresh (1.3 times its target)
+and ripple (1.1 times) have to come down before those parts land.
