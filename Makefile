@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tiller.toml
 
-.PHONY: all rtl venv test signoff track tables clean
+.PHONY: all rtl venv test signoff track tables crossings ripple-phases clean
 
 all: rtl
 
@@ -28,6 +28,18 @@ signoff: all venv
 # whole circuit tracking at typical: P_IN/P_MPP and the final code
 track: all venv
 	$(SIGNOFF) sim $(CONFIG) settle --corner typical | grep -E 'track_pct|final_code|code every'
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_rc_low,ff_low_supply,ff_rc_high
+CROSSING_BENCHES := comparator divider pump startup powerdown sense
+crossings: all venv
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench || exit 1; \
+	done
+
+# ripple shift at eight phases of the square at every corner, outside CI
+ripple-phases: all venv
+	$(SIGNOFF) sim $(CONFIG) ripple --corner typical,slow_cold,fast_hot --at ripple_phase=0,1,2,3,4,5,6,7 --out build/ripple-phases
 
 tables: venv
 	$(PYTHON) -m tiller.tables

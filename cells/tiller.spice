@@ -18,14 +18,18 @@ XRrail1 vctrl vdda1 vss sky130_fd_pr__res_high_po w=1 l=18.5
 XMrail1 vss vdda1 vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=300 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRrail2 vdda1 vdda vss sky130_fd_pr__res_high_po w=1 l=9.2
 XMrail2 vss vdda vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=300 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* D_V and D_I have a third section of 3 kohm and 250 pF to themselves, so that the load steps of
+* the buffer and the bias do not reach them. It drops about 9 mV.
+XRrail3 vdda vdda_diff vss sky130_fd_pr__res_high_po w=1 l=9.2
+XMrail3 vss vdda_diff vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=150 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * bias
 Xbias vdda vss pd ib_buf ib_dv ib_di ib_divv ib_divi ib_cmp vref vcm bias
 
 * sensing chain
 Xbuffer vin_core vcm buffered ib_buf vdda vss buffer
-Xdv buffered dv dv_drive dv blank1 vref ib_dv vdda vss differentiator tau=2.5u cs=1p tfb=0.5u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=6 rz=100 fsw=0.4
-Xdi dv di di_drive di_drive blank2 vref ib_di vdda vss differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=8 rz=300 fsw=0.2
+Xdv buffered dv dv_drive dv blank1 vref ib_dv vdda_diff vss differentiator tau=2.5u cs=1p tfb=0.5u ch=0.5p rs=20k rin=1k n2=3 wi=8 li=1 wm=8 lm=1 cc=6 rz=100 fsw=0.4
+Xdi dv di di_drive di_drive blank2 vref ib_di vdda_diff vss differentiator tau=10u cs=3.3p tfb=1.2u ch=0.5p rs=60k rin=10k n2=3 wi=40 li=2 wm=4 lm=6 cc=8 rz=300 fsw=0.2
 
 * V_IN mean for the voltage-ratio divider: 330 kohm and 30 pF, 10 us
 XRvin vin_core vin_filtered vss sky130_fd_pr__res_high_po w=0.5 l=507

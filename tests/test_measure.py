@@ -262,3 +262,37 @@ def test_deck_constant_reads_a_constant_column_only():
     assert post.deck_constant({"time": time, "light_uw": np.full(5, 100.0)}, "light_uw") == 100.0
     with pytest.raises(MeasurementError):
         post.deck_constant({"time": time, "light_uw": np.array([100.0, 100.0, 20.0, 100.0, 100.0])}, "light_uw")
+
+
+def test_copy_tau_of_known_parts():
+    # 2.5 Mohm at 0.1 V carries 40 nA, 1 pF on a 40 mV/us ramp carries 40 nA: 2.5 us
+    time = np.linspace(0, 20e-6, 201)
+    resistor = np.full_like(time, -40e-9)
+    capacitor = np.where(time > 10e-6, -40e-9, 0.0)
+    tau = measure.copy_tau(time, 0.1, resistor, capacitor, 40e3, 12e-6, 18e-6)
+    assert tau == pytest.approx(2.5e-6, rel=1e-6)
+    assert measure.copy_tau(time, 0.1, resistor / 2, capacitor, 40e3, 12e-6, 18e-6) == pytest.approx(5e-6, rel=1e-6)
+
+
+def test_copy_tau_without_current_or_window_fails():
+    time = np.linspace(0, 20e-6, 201)
+    with pytest.raises(MeasurementError):
+        measure.copy_tau(time, 0.1, np.zeros_like(time), np.full_like(time, 1e-9), 40e3, 12e-6, 18e-6)
+    with pytest.raises(MeasurementError):
+        measure.copy_tau(time, 0.1, np.full_like(time, 1e-9), np.full_like(time, 1e-9), 40e3, 30e-6, 40e-6)
+
+
+def test_dip_below_the_fitted_trend():
+    # a ramp of -1 mV/us with a 2 mV notch 0.2 us after the edge; the ramp itself is no dip
+    time = np.linspace(0, 2e-6, 2001)
+    ramp = 0.1 - 1e3 * time
+    notch = ramp - 2e-3 * np.exp(-((time - 1.2e-6) / 50e-9) ** 2)
+    assert measure.dip(time, ramp, 1e-6, 0.5e-6, 0.5e-6) == pytest.approx(0.0, abs=1e-9)
+    assert measure.dip(time, notch, 1e-6, 0.5e-6, 0.5e-6) == pytest.approx(2e-3, rel=1e-3)
+    assert measure.dip(time, 2 * ramp - notch, 1e-6, 0.5e-6, 0.5e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_dip_outside_the_run_fails():
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(MeasurementError):
+        measure.dip(time, time, 5e-6, 0.5e-6, 0.5e-6)

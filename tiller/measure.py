@@ -168,6 +168,30 @@ def excursion(time, signal, start, stop):
     return float(np.max(np.abs(signal[inside] - np.interp(stop, time, signal))))
 
 
+def copy_tau(time, resistor_volts, resistor_amps, capacitor_amps, ramp_v_per_s, start, stop):
+    """R C of a resistor copy held at a fixed voltage and a capacitor copy driven with a fixed ramp,
+    from their mean currents inside [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
+    resistor_mean = float(np.mean(np.abs(resistor_amps[inside])))
+    capacitor_mean = float(np.mean(np.abs(capacitor_amps[inside])))
+    if not (resistor_mean > 0 and capacitor_mean > 0):
+        raise MeasurementError("the resistor or capacitor copy carries no current")
+    return resistor_volts / resistor_mean * capacitor_mean / ramp_v_per_s
+
+
+def dip(time, signal, at, before, after):
+    """Largest fall of `signal` inside [at, at + after] below the straight line fitted over
+    [at - before, at], in the signal's units (positive for a fall)."""
+    fitted = (time >= at - before) & (time <= at)
+    following = (time > at) & (time <= at + after)
+    if np.count_nonzero(fitted) < 3 or np.count_nonzero(following) < 1:
+        raise MeasurementError(f"too few samples around {at * 1e6:.3f} us to fit a line")
+    line = np.polynomial.Polynomial.fit(time[fitted] - at, signal[fitted], 1)
+    return float(np.max(line(time[following] - at) - signal[following]))
+
+
 def cycles_to_settle(values, share=0.9, tail=4):
     """Index of the first of `values` (one a cycle) from which every later value lies within
     1 - share of the mean of the last `tail` values, counted from 1."""

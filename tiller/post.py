@@ -14,8 +14,6 @@ from .pv import MeasurementError
 
 CLOCK_S = 2e-6
 VOTE_S = 8 * CLOCK_S
-TAU_D1_S = 2.5e-6
-TAU_D2_S = 10e-6
 CODE_BITS = [f"code{bit}" for bit in range(7)]
 
 
@@ -38,7 +36,9 @@ def show(name, value):
 
 
 def sense():
-    data = measure.read_wrdata(folder() / "sense.dat", ["vin", "dv", "di", "vref", "sample", "blank1", "blank2"])
+    columns = ["vin", "dv", "di", "vref", "sample", "blank1", "blank2", "di_sum", "vdda_diff",
+               "rf1_amps", "rf2_amps", "cs1_amps", "cs2_amps", "release_gain"]
+    data = measure.read_wrdata(folder() / "sense.dat", columns)
     vdd = parameter("vdd")
     time = data["time"]
     # the holds open at the fall of sample; D_V and D_I are released at the falls of their parks
@@ -58,9 +58,18 @@ def sense():
     def at(name, instant):
         return float(np.interp(instant, time, data[name]))
 
+    # tau of this run's corner, from the R_F and C_S copies (0.1 V across R_F, 40 mV/us on C_S)
+    tau_d1 = measure.copy_tau(time, 0.1, data["rf1_amps"], data["cs1_amps"], 40e3, 12e-6, 18e-6)
+    tau_d2 = measure.copy_tau(time, 0.1, data["rf2_amps"], data["cs2_amps"], 40e3, 12e-6, 18e-6)
+    # 1 + C_S/C_FB of D_I, a deck constant that linearize can round in its last digits
+    release_gain = float(np.median(data["release_gain"]))
+    if not np.allclose(data["release_gain"], release_gain, rtol=1e-6) or not release_gain > 1:
+        raise MeasurementError("the release_gain column is not a constant above 1")
+
     iph = pv.photocurrent(parameter("light_uw"))
+    v_mpp, _ = pv.mpp(iph)
     di_levels = [at("di", instant) - at("vref", instant) for _, _, instant in cycles]
-    worst_dv, worst_di, worst_ref = 0.0, 0.0, 0.0
+    worst = dict.fromkeys(["dv", "di", "ref", "slope", "pull", "sum", "curve", "step", "rail"], 0.0)
     # judge the converged cycles only
     for dv_release, di_release, instant in cycles[-6:]:
         # the slope from a fit of the undisturbed ramp, the curvature from the cell current
@@ -68,24 +77,50 @@ def sense():
         curvature = measure.cell_curvature(at("vin", instant), slope, iph)
         dv = at("dv", instant) - at("vref", instant)
         di = at("di", instant) - at("vref", instant)
-        ideal_dv = TAU_D1_S * slope
-        ideal_di = -TAU_D1_S * TAU_D2_S * curvature
-        worst_dv = max(worst_dv, measure.error_pct(dv, ideal_dv), key=abs)
-        worst_di = max(worst_di, measure.error_pct(di, ideal_di), key=abs)
-        worst_ref = max(worst_ref, measure.excursion(time, data["vref"], dv_release, instant))
-        # D_V's slope when D_I is released, against tau_D1 d2V_IN/dt2 there
-        dv_slope, _ = measure.derivatives(time, data["dv"], di_release, 0.3e-6)
+        ideal_dv = tau_d1 * slope
+        ideal_di = -tau_d1 * tau_d2 * curvature
+        worst["dv"] = max(worst["dv"], measure.error_pct(dv, ideal_dv), key=abs)
+        worst["di"] = max(worst["di"], measure.error_pct(di, ideal_di), key=abs)
+        worst["ref"] = max(worst["ref"], measure.excursion(time, data["vref"], dv_release, instant))
+
+        # D_V's slope when D_I is released, against tau_D1 d2V_IN/dt2 there. The fit ends 30 ns
+        # early, so that the switch edges of the release itself stay out of it.
+        dv_slope, _ = measure.derivatives(time, data["dv"], di_release - 30e-9, 0.3e-6)
         release_slope, _ = measure.sensed_derivatives(time, data["vin"], dv_release, di_release)
-        release_curvature = measure.cell_curvature(at("vin", di_release), release_slope, iph)
+        ideal_slope = tau_d1 * measure.cell_curvature(at("vin", di_release), release_slope, iph)
+        worst["slope"] = max(worst["slope"], -tau_d2 * (dv_slope - ideal_slope), key=abs)
+
+        # deterministic errors at D_I
+        worst["pull"] = max(worst["pull"], measure.dip(time, data["dv"], di_release, 0.4e-6, 0.5e-6), key=abs)
+        worst["sum"] = max(worst["sum"], at("di_sum", instant) - at("vref", instant), key=abs)
+        _, vref_curvature = measure.derivatives(time, data["vref"], instant, instant - di_release, order=2)
+        worst["curve"] = max(worst["curve"], tau_d1 * tau_d2 * vref_curvature, key=abs)
+        # the summing node's jump over the first 50 ns after release, before the loop answers
+        step = at("di_sum", di_release + 50e-9) - at("di_sum", di_release - 10e-9)
+        worst["step"] = max(worst["step"], step * release_gain, key=abs)
+        worst["rail"] = max(worst["rail"], measure.excursion(time, data["vdda_diff"], di_release, instant))
         print(f"* at {instant * 1e6:.3f} us: D_V {dv * 1e3:.2f} mV against {ideal_dv * 1e3:.2f} mV, "
               f"D_I {di * 1e3:.2f} mV against {ideal_di * 1e3:.2f} mV, D_V slope at D_I release "
-              f"{dv_slope * 1e-3:.2f} mV/us against {TAU_D1_S * release_curvature * 1e-3:.2f} mV/us")
-    show("dv_err_pct", worst_dv)
-    show("di_err_pct", worst_di)
-    show("vref_excursion_uv", worst_ref * 1e6)
+              f"{dv_slope * 1e-3:.3f} mV/us against {ideal_slope * 1e-3:.3f} mV/us")
+    v_in = measure.window_mean(time, data["vin"], cycles[-6][2], cycles[-1][2])
+    show("dv_err_pct", worst["dv"])
+    show("di_err_pct", worst["di"])
+    show("vref_excursion_uv", worst["ref"] * 1e6)
     show("dv_slope_mv_us", dv_slope * 1e-3)
-    show("dv_slope_ideal_mv_us", TAU_D1_S * release_curvature * 1e-3)
+    show("dv_slope_ideal_mv_us", ideal_slope * 1e-3)
     show("di_cycles_90", measure.cycles_to_settle(di_levels))
+    show("tau_d1_us", tau_d1 * 1e6)
+    show("tau_d2_us", tau_d2 * 1e6)
+    show("vin_mpp_err_pct", measure.error_pct(v_in, v_mpp))
+    show("dv_mv", dv * 1e3)
+    show("di_mv", di * 1e3)
+    # each deterministic error referred to D_I, in mV
+    show("di_from_dv_slope_mv", worst["slope"] * 1e3)
+    show("dv_pull_mv", worst["pull"] * 1e3)
+    show("di_sum_off_mv", worst["sum"] * 1e3)
+    show("di_from_vref_mv", worst["curve"] * 1e3)
+    show("di_release_step_mv", worst["step"] * 1e3)
+    show("rail_step_mv", worst["rail"] * 1e3)
 
     # D_I with its park node forced 1 mV above V_REF: only the 1 mV itself may pass
     park = measure.read_wrdata(folder() / "park.dat", ["di", "vref", "sample"])
@@ -187,8 +222,8 @@ def code_sweep(data, vdd, steps, step_s, settle_s, lead_s):
     return np.array(v_in), np.array(share)
 
 
-# the decks step the code 200 ns after a pair's CLK rise: at 41.2, 65.2 and 89.2 us
-STEPS, STEP_S, SETTLE_S, LEAD_S = 4, 24e-6, 12e-6, 17.2e-6
+# the decks step the code 200 ns after a pair's CLK rise: at 41.2, 65.2, 89.2, 113.2 and 137.2 us
+STEPS, STEP_S, SETTLE_S, LEAD_S = 6, 24e-6, 12e-6, 17.2e-6
 
 
 def swept_threshold(data, label=""):

@@ -12,12 +12,14 @@ HEAD = r'''Loop gain of the inverting buffer and both differentiators in every s
 .param light_uw=20
 .include lib/conditions.inc
 
-* control supply and the two-section analog rail
+* control supply and the analog rail, with its own last section for D_V and D_I
 Vdd vctrl 0 {vdd}
 XRrail1 vctrl vdda1 0 sky130_fd_pr__res_high_po w=1 l=18.5
 XCrail1 0 vdda1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=300
 XRrail2 vdda1 vdda 0 sky130_fd_pr__res_high_po w=1 l=9.2
 XCrail2 0 vdda 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=300
+XRrail3 vdda vdda_diff 0 sky130_fd_pr__res_high_po w=1 l=9.2
+XCrail3 0 vdda_diff 0 0 sky130_fd_pr__nfet_01v8 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=150
 
 * input node at V_MPP
 Vcell cell 0 {vmpp}
@@ -40,8 +42,8 @@ Rsample sample_src sample 1k
 
 * chain with its sample-and-holds and the divider inputs
 Xbuf vin vcm vbuf ib_buf vdda 0 buffer
-Xdv vbuf dv dv_drive DVCOMP park_v vref ib_dv vdda 0 differentiator DVPARAMS
-Xdi dv di di_drive DICOMP park_i vref ib_di vdda 0 differentiator DIPARAMS
+Xdv vbuf dv dv_drive DVCOMP park_v vref ib_dv vdda_diff 0 differentiator DVPARAMS
+Xdi dv di di_drive DICOMP park_i vref ib_di vdda_diff 0 differentiator DIPARAMS
 Xshv dv dvh sample vdda 0 sample
 Xshi di dih sample vdda 0 sample
 Cdvh dvh 0 50f

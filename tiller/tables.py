@@ -118,6 +118,55 @@ meas tran rise trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1
     return rows
 
 
+CORE_DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1, "pfet_01v8_lvt": -1}
+CORE_CURRENTS = (0.5e-9, 2e-9, 5e-9, 10e-9, 25e-9, 50e-9, 100e-9, 200e-9)
+
+
+def core_gmid(device, polarity, corner, width=40.0, length=4.0, drain=0.3):
+    """gm/ID and V_GS of one translinear core candidate at fixed currents, body on source."""
+    process, vdd, temp = CORNERS[corner]
+    sign = "" if polarity > 0 else "-"
+    deck = f"""core gm/ID sweep
+.lib {LIBRARY} {process}
+.temp {temp}
+vd d 0 {sign}{drain}
+vg g 0 0
+xm d g 0 0 sky130_fd_pr__{device} w={width} l={length} nf=1 ad={width * 0.29} as={width * 0.29} pd={2 * (width + 0.29)} ps={2 * (width + 0.29)}
+.control
+set num_threads=1
+dc vg 0 {sign}{min(vdd, 1.2)} {sign}0.002
+let id = abs(i(vd))
+print v(g) id > out.txt
+.endc
+.end
+"""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "table.sp"
+        path.write_text(deck)
+        subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600, check=True)
+        rows = re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s+(\S+)\s*$", (Path(folder) / "out.txt").read_text())
+    table = np.array(rows, dtype=float)
+    gate = np.abs(table[:, 0])
+    logs = np.log(np.maximum(table[:, 1], 1e-18))
+    slope = np.gradient(logs, gate)
+    result = []
+    for current in CORE_CURRENTS:
+        vgs = float(np.interp(np.log(current), logs, gate))
+        ratio = float(np.interp(vgs, gate, slope))
+        result.append((corner, device, width, length, current * 1e9, vgs, ratio))
+    return result
+
+
+def core_table():
+    OUT.mkdir(parents=True, exist_ok=True)
+    with open(OUT / "gmid_core.csv", "w") as table:
+        table.write(HEADER + "corner,device,w_um,l_um,id_na,vgs_v,gm_over_id\n")
+        for corner in CORNERS:
+            for device, polarity in CORE_DEVICES.items():
+                for row in core_gmid(device, polarity, corner):
+                    table.write("{},{},{:g},{:g},{:g},{:.3f},{:.4g}\n".format(*row))
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     rows = [row for corner in CORNERS for device, polarity in DEVICES.items()
@@ -138,6 +187,7 @@ def main():
         for corner in CORNERS:
             for row in gate_delay(corner):
                 table.write("{},{},{:g},{:.4g},{:.4g}\n".format(*row))
+    core_table()
 
 
 if __name__ == "__main__":

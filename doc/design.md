@@ -74,6 +74,22 @@ details make that release clean, and each was found in a transient (see Design f
 - The D_V park ends 0.6 us after phase rises, and its delay RC is emptied while phase is low, so
   every cycle starts it from zero.
 
+D_V and D_I run from their own third section of the analog rail (3 kohm into 250 pF of MOS
+capacitance, about 9 mV of drop), apart from the buffer and the bias, so that their load steps
+do not reach the two differentiators.
+
+The switches in series with R_F do not meet the rule that a switch stays under 1% of the
+resistance in series with it at slow_cold. The split switch (0.42/0.15 NMOS with a 0.42/0.35
+LVT PMOS) measures 941 kohm at V_REF (0.565 V on a 1.33 V rail), and that is why D_V reads 41 to
+58% high at slow_cold. Switches of 2/0.15 LVT NMOS with 2/0.35 LVT PMOS measure at most
+40.8 kohm from 0.56 to 1.05 V and brought D_V within -0.95 to +2.9% at every corner, but the
+charge they leave at D_V's release does not scale with the signal, and D_I then read -116% at
+typical, 20 uW (Design failures, "Sensing chain, fifth pass"). So the small switches stay until
+a switch with less charge for its conductance is found. Note also that the simulator applies
+about 0.035 fF/um of poly capacitance to res_high_po at w = 0.35 um (an AC run of one 500 um
+resistor read 17.4, 21.4 and 13.6 fF at typical, slow_cold and fast_hot), a quarter of what the
+kit's parameter files suggest. C_k is still sized from the larger figure.
+
 | cell | tau | C_S | R_F | R_F C_FB | R_S | input R | OTA pair, mirror | C_C, ends on |
 |---|---|---|---|---|---|---|---|---|
 | D_V | 2.5 us | 1 pF | 2.5 Mohm, fsw 0.4 | 0.5 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT | 6 x 6 um, held output |

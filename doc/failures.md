@@ -419,3 +419,121 @@ These are from the comparator bench while it was built, at the corner given.
   24.0 s with the default sparse solver and 19.2 s with KLU (scratch, the same 1959 steps), and
   the stability bench gave the same margins to four digits with either, so KLU is set for every
   run. Neither the diode cell nor the divider's smaller y capacitor changed the step count.
+
+## Threshold sweep at slow_cold
+
+- **The held D_I read -5 to -12 mV over the whole 20 uW thresh sweep at slow_cold, where the
+  sense bench reads +5.8 mV.** One scratch copy of the thresh run (circuits of commit 7d14857)
+  saved D_I's rail, its summing node and the held levels, and a second copy held V_CTRL at 1.4 V
+  from an ideal source as a diagnostic. With V_CTRL held, D_I still read -4 to -13 mV, within a
+  few mV of the first run, so the pump's load on the rail is not the cause at this point. The rail
+  inside D_I's window moved 0.05 mV in both runs and in the sense bench alike. The summing node
+  stood 1.0 to 1.5 mV above V_REF against 0.9 mV in the sense bench. Two things add up instead.
+  D_I takes 15 cycles to reach 90% at slow_cold (6 at typical) and starts the run at about
+  -110 mV, so after the 41 us first step it still reads -5 mV where the sense bench has +1 mV at
+  the same time. Then each code step leaves V_IN settling toward its new level with a time
+  constant near 15 us, and that settling has a curvature of its own of the sign that D_I reads as
+  negative: a 40 mV step gives about 0.18 mV/us2, or -4 mV through tau_D1 tau_D2 = 25 us2,
+  against a signal of +6 mV. Fix: a D_I signal of 12 mV or more with convergence in fewer cycles
+  (TILLER architecture, Accuracy at the corners), and a sweep whose decisions are counted only
+  after V_IN has settled in each step.
+
+## Sensing chain, fifth pass
+
+Scratch runs are `signoff sim` of copies of the sense deck and the differentiator with one change
+each. The figures of the tau 5 and 30 us chain come from one sense and stability run of that
+chain at the three corners, with the bias and divider of the same hour.
+
+- **D_V read 41 to 58% high at slow_cold.** The R_F split switch (0.42/0.15 NMOS with a 0.42/0.35
+  LVT PMOS) measured 941 kohm at 0.565 V on a 1.33 V rail, and the NMOS-only park switch 210 kohm
+  there and above 1 Gohm from 0.7 V (scratch sweep). 2/0.15 LVT NMOS with 2/0.35 LVT PMOS measure
+  at most 40.8 kohm from 0.56 to 1.05 V, under 1% of R_F, and with them D_V read -0.95 to +2.9% at
+  the three corners and both light levels.
+- **The simulator applies a quarter of the poly capacitance of the kit's files.** One 500 um
+  res_high_po at w = 0.35 um read 17.4, 21.4 and 13.6 fF at typical, slow_cold and fast_hot in an
+  AC run of the resistor alone, 0.035 fF/um at typical against 0.138.
+- **With tau_D1 = 5 us and tau_D2 = 30 us, D_I missed its row at four of six points, and at
+  typical too.** D_I read -17.4 mV against +19.0 mV at 20 uW and 63 against 372 mV at 100 uW at
+  typical. The larger switches carry five times the charge, and what they leave at D_V's release
+  does not scale with the signal: D_V's slope at D_I's release was 1.7, 0 and 3.8 mV/us off at
+  typical, slow_cold and fast_hot, against a 0.56 mV/us signal at 20 uW, and tau_D2 multiplies
+  it. Every deterministic error at D_I was above 0.3 mV at every corner (the release step times
+  1 + C_S/C_FB alone was 11 to 292 mV). In the whole circuit at typical this chain took no step
+  toward V_MPP from 12% above at 20 uW, and thresh found no threshold at 20 uW and +10.8 and
+  +9.7% at 50 and 100 uW (scratch, with the dividers still scaled for a tau ratio of 4).
+- **The same switches at the old tau of 2.5 and 10 us broke D_I at typical as well.** sense_dv
+  was met at all three corners, but D_I read -116% at typical, 20 uW, where the 0.42 um switches
+  read +22% (scratch sense runs at three corners). The switch charge for each unit of conductance
+  is what has to change, so the chain stays as it was at tau 2.5 and 10 us and sense_dv and
+  sense_di stay listed.
+- **Dummy size moves the release kick but not its corner spread.** Dummies of 0.5, 0.75 and 1.0
+  of the switch width moved D_V's slope at D_I's release at typical from +2.0 to -0.02 and
+  -2.08 mV/us. At 0.85 of the width D_I read -26% at typical but +91% at slow_cold and +97% at
+  fast_hot (20 uW).
+- **R_F's split point has a balance, but the switch charge moves it with the corner.** At release
+  a charge at a point of R_F leaves through the summing-node end in proportion to its distance
+  from the output, so the line alone puts no net charge on the summing node with the split 0.577
+  of the way from the output. Measured, D_V's best split was 0.44 at typical and about 0.5 at
+  slow_cold, and each 0.05 of split moved D_V's slope at D_I's release by 2.7 mV/us at 20 uW.
+- **At tau 5 and 30 us, D_I's park kicked D_V.** Parked, D_I's drive sits at D_I's level and
+  is tied to its own input, so the 40/2 pair slews, D_I's summing node rises by up to 25 mV and
+  C_S pushes D_V's held output by up to 20 mV (scratch probe, slow_cold). A 20/1 pair did not
+  change it. R_S of 150 kohm took D_I at slow_cold, 20 uW from +282 to +145% but at 100 uW from +4
+  to -36%.
+- **A faster D_V loop helped D_I but lost the parked margin.** With C_C at 4 um and a stronger
+  second stage D_I read -22 and -32% at typical, 20 uW, and the parked D_V loop had 30 to 35 deg
+  (42 to 46 deg with C_C at 5 um). A 2 pF hold capacitor on D_I took its release step from -76 to
+  -24 mV at typical, 100 uW, but D_I read no better, and a Miller capacitor ending on the held
+  output gave 30 to 38 deg parked. All were reverted.
+- **Kept from this pass:** D_V and D_I on their own third rail section (3 kohm, 250 pF), and a
+  sense bench that measures tau from copies of R_F and C_S in the same run, sets its code from the
+  pump equation at each corner, and prints each deterministic error at D_I. With the chain of
+  tau 2.5 and 10 us these kept the typical rows: function 4, 3, 4 and 4 steps, track 99.1%, and
+  thresholds of +0.9, -0.9 and -2.3% (scratch whole-circuit runs at typical).
+- **Next:** a switch with less charge for its conductance at V_REF (a bootstrapped gate, or an
+  NMOS on a gate above the rail), or a replica differentiator released at the same edges whose
+  signal-free kick is taken off D_V before D_I sees it.
+
+## Bias, V_CM start
+
+- **V_CM's 13 us came from the string itself (bias bench).** With the 1.4 pF left out (a
+  diagnostic only), the string top settled within 1 mV 15.4 us after release at typical, limited
+  by the core. With the capacitor, V_CM took 86, 97 and 76 us at typical, slow_cold and fast_hot.
+  Any filter that hangs on the string shares its 7.8 Mohm, and a 3.9 Mohm filter behind the string
+  was slower still (about 40 us). So the 1.4 pF comes off the string while the bias starts, and a
+  follower with an LVT pair charges it to the string top.
+- **Switching the follower off kicked V_CM by about 20 mV (scratch, typical).** The input
+  device's gate charge went into the string when the tail stopped. The input gate has its own
+  switch now, and the tail is switched at its gate.
+- **A slow boost edge nearly stopped the core (scratch, ff models at 70 C).** The tail switch and
+  its pull-down were both half on for 20 us and drained vgn until V_CM fell by 450 mV. A latch on
+  the timer node and two inverters give every switch a sharp edge.
+- **Open LVT PMOS switches leaked into the string at fast_hot (scratch).** A 1.8 mV bump on V_CM
+  lasted about 60 us. Every switch that stays open is an NMOS with a half-size dummy now, and the
+  two fg switches are sequenced, because both on at once pulled vgn down by 34 mV.
+- **XMip's 320 um2 made up most of vgp's load and slowed the core (bias bench).** It is now
+  1.9/2 with four copies on vgp (15 um2), and the start-up sensor XMs2 is one unit. The follower's
+  tail of 3/4 instead of 6/8 keeps I_BIAS at 83.9 nA 20 us into the 1 us ramp at slow_cold, where
+  6/8 gave 46 nA.
+- **The follower's offset is left to decay through the filter.** It is +0.8, +1.1 and +1.7 mV at
+  typical, slow_cold and fast_hot (bias bench). At the ss_rc_low crossing (ss, 1.4 V, 0 C,
+  resistors and capacitors low) the timer ends at 12 us, before the core has settled, and V_CM
+  takes 25.7 us (listed in the crossings).
+- **V_REF's impedance stayed tied to its current (AC runs, three attempts):** XMip counts of 8,
+  12 and 20, XMf2 widths of 8, 16 and 40 um and XRa lengths of 0.55 to 2.2 mm; a 100 or 200 nA
+  sink beside XRa; XMip at L = 2 and 4. None lowered the impedance at 100 kHz with less current,
+  and with less current it rose to 13 to 24 kohm. sense_vref stays listed.
+- **The follower's start-up nodes stopped the whole circuit's operating point at slow_cold, so
+  the follower was taken out again.** With the follower in, V_CM and V_REF came within 1 mV 16.8,
+  17.6 and 18.5 us and 3.9, 4.1 and 3.9 us after release (bias bench at typical, slow_cold and
+  fast_hot), and the whole signoff run of that design kept every typical row (threshold +0.89,
+  -0.88 and -2.28%, track 98.9%). But its wake runs at slow_cold, 20 and 100 uW from below,
+  stopped at t = 0 with "Too many analog/event-driven solution alternations": the operating point
+  with PD high did not settle against the controller. A PD clamp on the follower's switch node
+  cms mended 20 uW, a second on its mirror node fm moved the failure to 100 uW from above, and the
+  committed bias ran all twelve wake runs. So the bias stays as it was, wake_divider_i stays
+  listed, and the follower comes back with an operating point that is defined node by node while
+  PD is high (three attempts recorded here).
+- **Inside the macro V_CM still drifts after 20 us.** At typical, 20 uW from below, V_CM moved
+  3.4 mV between 16 and 56 us after release, following the analog rail as it recovered from 1.341
+  to 1.397 V (whole-circuit wake run). The bias bench's rail does not reproduce that recovery.
