@@ -5,11 +5,12 @@ TILLER ripple: threshold shift under a 100 mV, 1 MHz square on the storage, agai
 .include lib/codesteps.inc
 
 * Ripple phase in eighths of its 1 us period, counted from the CLK rise that starts a pump pair.
-* The shift varies about as a sine of the phase, so CI runs the phase that was worst at each corner
-* in the eight-phase sweep (make ripple-phases); the corner is known here only by its supply.
-* A ripple_phase of 0 to 7 set from outside overrides it.
+* The shift changes with the phase, so CI runs the phase that was worst at each corner in the
+* eight-phase sweep (make ripple-phases); the corner is known here only by its supply. Phase 4 was
+* the worst at typical. slow_cold and fast_hot find no threshold even without ripple, so they have
+* not been swept and run phase 0. A ripple_phase of 0 to 7 set from outside overrides it.
 .param ripple_phase = -1
-.param worst_phase = {vdd < 1.45 ? 0 : (vdd > 1.55 ? 0 : 0)}
+.param worst_phase = {vdd < 1.45 ? 0 : (vdd > 1.55 ? 0 : 4)}
 .param phase_used = {ripple_phase < 0 ? worst_phase : ripple_phase}
 .param ripple_delay = {1u + 125n*phase_used}
 

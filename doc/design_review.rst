@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in
 hand. They worked concrete cases by hand and in small numerical models, and no circuit was
 simulated at that stage. A second reading of the plan added cases 12 to 16, and a review of the
-first transistor circuit added cases 17 to 32. The table keeps each
+first transistor circuit added cases 17 to 32, and a review of the circuit that tracks at
+typical (sense runs at the three corners, divider runs with the core alone, ripple runs with the
+ripple applied in other ways) added cases 33 to 49. The table keeps each
 fault in our own words, with what we did about it and the run or test that shows the fix. A run
 named here is a bench of ``signoff/tiller.toml`` at the corner given; "not built yet" means the
 part is listed in ``signoff/pending``.
@@ -211,3 +213,138 @@ part is listed in ``signoff/pending``.
      - steady printed no efficiency (parameters in let lines) and stopped at t = 0 at 1.6 V.
      - Power and current come from B-source probes and .meas lines, and the run starts from charged rails; it prints efficiency_pct and control_ua.
      - efficiency, control_current
+   * - 33
+     - fatal
+     - slow_cold: D_V read 41 to 58% high although it had settled. The switch that split R_F
+       measured 0.4 to 0.9 Mohm at V_REF (0.565 V on a 1.33 V rail), 23% of R_F, and its share
+       moved with the level. The NMOS-only park switch dropped 5 to 7 mV while parked.
+     - Not fixed. 2/0.15 LVT NMOS with 2/0.35 LVT PMOS measure at most 40.8 kohm from 0.56 to
+       1.05 V at slow_cold, under 1% of R_F, and with them D_V read -0.95 to +2.9% at every
+       corner, but their release charge broke D_I at typical (-116% at 20 uW), so the 0.42 um
+       switches stay and the row stays listed (design failures, sensing chain, fifth pass).
+     - sense_dv and sense_di at slow_cold
+   * - 34
+     - fatal
+     - D_I carried 3 mV at the 20 uW MPP against additive errors of the same size (summing node
+       0.7 to 1.8 mV off V_REF at the sample, a release step of about 0.5 mV multiplied by
+       1 + C_S/C_FB, and its release pulling D_V through 3.3 pF), so it read +96 and -22% at
+       slow_cold and +84 and +3% at fast_hot.
+     - Tried with tau 5 and 30 us and the larger switches: D_V's slope at D_I's release stayed
+       1.7 to 3.8 mV/us off from switch charge that does not scale with the signal, and D_I
+       missed at typical too. Not fixed; the chain stays at 2.5 and 10 us, and the sense bench
+       now prints each deterministic error at D_I.
+     - sense_di, threshold and function_corners at the corners
+   * - 35
+     - serious
+     - thresh at slow_cold, 20 uW: the held D_I read -5 to -12 mV where the sense bench reads
+       +5.8 mV.
+     - A scratch copy with V_CTRL held ideal read the same, so the rail was not the cause there.
+       D_I converged in 15 cycles from about -110 mV at the run's start, and each code step left
+       V_IN settling with a curvature of its own worth about -4 mV at D_I (design failures,
+       threshold sweep at slow_cold). D_V and D_I now have their own third rail section, and the
+       larger D_I scales the signal against both.
+     - threshold at slow_cold
+   * - 36
+     - fatal
+     - divider_transfer 28 to 30% at every corner: the LVT PMOS core was not in weak inversion,
+       its pairs ran a decade and more apart, and Q4's V_SD followed the output.
+     - Not landed. The core's device came from a gm/ID sweep (nfet_01v8 stays at 24.5 to 26.8
+       from 2 to 200 nA at typical). A source-coupled core of four 20/4 nfet_01v8 under equal
+       cascodes with cascoded unit converters gave 6.0, 6.4 and 12.6%, but settled in 6.3 to
+       8.8 us and started in up to 35.8 us, so it would have lost divider_startup.
+     - divider_transfer at every corner
+   * - 37
+     - serious
+     - Divider V was right at the 20 uW MPP only because two errors cancelled, and divider I's
+       output resistor had been set in the whole circuit at typical to absorb the rest.
+     - Not landed with the divider of case 36, which has unit copies and an output resistor that
+       follows from the ratio. Divider I's 0.95 Mohm stays listed as a whole-circuit trim.
+     - divider bench (balance at the MPP), threshold at the corners
+   * - 38
+     - serious
+     - divider_settle 5.2 to 5.5 us, set by the numerator converter, whose pass stage gain near
+       0.13 leaves its compensation capacitor unmultiplied.
+     - Not fixed. The new core of case 36 settled in 6.3 to 8.8 us, limited by the numerator
+       converter and the core's own loop ringing together.
+     - divider_settle, divider_startup, wake_divider_v and wake_divider_i
+   * - 39
+     - fatal
+     - 14 of 24 mismatch samples found no threshold: divider I's numerator converter alone had
+       about 4.2 mV of offset sigma against 3 mV of D_I.
+     - Not fixed. The new divider's converters use a 10/4 nfet_01v8 pair and 4/8 LVT PMOS
+       loads, which the kit's constants put at about 21% of divider I's signal at 20 uW and 14%
+       of divider V's, still over 11%.
+     - threshold_mismatch
+   * - 40
+     - fatal
+     - The ripple bench put a step with a +50 mV mean in series with the storage, behind 1 ohm
+       into 1 uF, so V_OUT carried 10 mV of 1 MHz and the row measured a supply step.
+     - The storage node is driven through 1 ohm without its capacitor by a square of plus and
+       minus 50 mV, and the clean run holds the same source flat.
+     - ripple_shift
+   * - 41
+     - serious
+     - wake, 100 uW from below at typical: V_CM settled with about 13 us after release, so the
+       held D_I read -3 to -5 mV at the first decision and divider I sat near zero.
+     - Not fixed. A follower that charges the 1.4 pF while the string starts put V_CM within 1 mV
+       in 16.8 to 18.5 us in a bias bench, but with it the whole circuit's operating point failed
+       in one or two of the twelve wake runs at slow_cold, so it was taken out again (design
+       failures, bias, V_CM start).
+     - wake_divider_i, wake_decision
+   * - 42
+     - serious
+     - The sense rows compared with nominal tau, which moves +25% and -19% at the corners, and
+       the fixed code put V_IN 7% low at slow_cold and 3 to 5% high at fast_hot.
+     - The sense bench measures tau from copies of each differentiator's own R_F and C_S in the
+       same run and sets its code from the pump equation at each corner. The limits stay.
+     - sense_dv, sense_di
+   * - 43
+     - minor
+     - The thresh sweep reached only plus and minus 6%, so a run whose threshold lay outside
+       printed no figure.
+     - Six steps at +15, +6, +2, -2, -6 and -15% of V_MPP (clamped to the array), shared with
+       the ripple bench.
+     - threshold, threshold_mismatch
+   * - 44
+     - minor
+     - C_k was sized for 0.138 fF/um of poly capacitance on R_F, where a run measured about a
+       quarter of that.
+     - Measured: one 500 um res_high_po line at w = 0.35 um reads 17.4, 21.4 and 13.6 fF at
+       typical, slow_cold and fast_hot in the simulator, a quarter of the files' figure. C_k
+       was not resized, because the chain that used the figure did not land.
+     - stability_diff_v, sense
+   * - 45
+     - fatal
+     - A larger tau_D1 alone broke D_I at typical: D_V's release hump grew to 7 mV and was still
+       decaying at D_I's release, and a 10 pF C_S let D_I's release pull D_V down 8 mV.
+     - The tau 5 and 30 us chain was tried with the tau split, the split point and the damping
+       set from sense runs at three corners, and did not work (case 34). The sense bench now
+       prints D_V's slope error at D_I's release and D_I's pull on D_V at every corner.
+     - sense (D_V's slope at D_I's release against its ideal, at every corner)
+   * - 46
+     - serious
+     - The 12 mV floor for D_I held only at typical, since each tau is 19% low at fast_hot.
+     - tau_D1 tau_D2 of 150 us2 at typical (5 and 30 us), for 12 mV or more at fast_hot.
+     - sense_di at fast_hot
+   * - 47
+     - serious
+     - A 0.3 mV limit on every additive error at D_I included the OTA's random offset, which
+       would need 660 um2 of LVT NMOS a device.
+     - 0.3 mV holds for the deterministic terms; random offsets go into the sigma budget at the
+       fast_hot signal.
+     - threshold_mismatch
+   * - 48
+     - serious
+     - The current budget read 10.2 uA where the design draws 11.96 uA, and a V_REF buffer made
+       low-impedance with current would have reached 14.7 uA.
+     - Not changed. The V_REF follower's impedance rose to 13 to 24 kohm whenever its current
+       was cut (three attempts), and the bias draws 2.47 uA.
+     - control_current
+   * - 49
+     - minor
+     - The ripple's sampled error varies about as a sine of its phase, so four phases can miss
+       the worst by 29%, and one corner's worst phase need not be another's.
+     - Eight phases outside CI (make ripple-phases), and CI at each corner's own worst phase,
+       chosen in the deck by the supply. Typical is swept (phase 4 is worst); slow_cold and
+       fast_hot find no threshold without ripple yet, so they are not swept and run phase 0.
+     - ripple_shift

@@ -114,7 +114,7 @@ def sense():
     show("vin_mpp_err_pct", measure.error_pct(v_in, v_mpp))
     show("dv_mv", dv * 1e3)
     show("di_mv", di * 1e3)
-    # each deterministic error referred to D_I, in mV
+    # each deterministic error referred to D_I, and the dip of D_V itself, in mV
     show("di_from_dv_slope_mv", worst["slope"] * 1e3)
     show("dv_pull_mv", worst["pull"] * 1e3)
     show("di_sum_off_mv", worst["sum"] * 1e3)

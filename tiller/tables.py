@@ -29,6 +29,15 @@ def run(deck):
         return done.stdout
 
 
+def printed(deck):
+    """What a deck printed into out.txt."""
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "table.sp"
+        path.write_text(deck)
+        subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600, check=True)
+        return (Path(folder) / "out.txt").read_text()
+
+
 def gmid(device, polarity, length, corner):
     process, vdd, temp = CORNERS[corner]
     width = 10.0
@@ -49,11 +58,7 @@ print v(g) id gmid > out.txt
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "table.sp"
-        path.write_text(deck)
-        subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600, check=True)
-        rows = re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$", (Path(folder) / "out.txt").read_text())
+    rows = re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$", printed(deck))
     table = np.array(rows, dtype=float)
     return [(corner, device, length, abs(v), i / width, g) for v, i, g in table if i > 1e-13]
 
@@ -140,11 +145,7 @@ print v(g) id > out.txt
 .endc
 .end
 """
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "table.sp"
-        path.write_text(deck)
-        subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=600, check=True)
-        rows = re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s+(\S+)\s*$", (Path(folder) / "out.txt").read_text())
+    rows = re.findall(r"(?m)^\d+\s+\S+\s+(\S+)\s+(\S+)\s*$", printed(deck))
     table = np.array(rows, dtype=float)
     gate = np.abs(table[:, 0])
     logs = np.log(np.maximum(table[:, 1], 1e-18))

@@ -1,6 +1,6 @@
 # TILLER design
 
-Figures marked "CI run" come from the clean-clone CI run of commit 28c38f6, the run behind the
+Figures marked "CI run" come from the clean-clone CI run of commit 984756f, the run behind the
 results table of the README.
 
 ## How the loop decides
@@ -100,21 +100,22 @@ typical, CI run), where a park off the summing node would multiply it by C_S/C_F
 
 ## Signal levels
 
-From the sense bench at typical in the CI run, with the pump at the code that holds the bench
-cell near V_MPP and the last cycles of a 24-cycle run. The ideal D_V is tau_D1 times the
-fitted slope of V_IN, the ideal D_I comes from the cell current's slope and curvature.
+From the sense bench at typical in the CI run. The bench sets the pump code from the pump
+equation at each corner, which leaves V_IN 1.2% below V_MPP at 20 uW and 3.0% below at 100 uW,
+because the pump draws a little more than the ideal equation. The ideal D_V is the measured tau_D1
+(2.55 us, from copies of R_F and C_S in the same deck) times the fitted slope of V_IN, and the
+ideal D_I comes from the cell current's slope and curvature with the measured tau_D2 (10.2 us).
 
 | light | D_V - V_REF | ideal | D_I - V_REF | ideal | D_V slope at D_I's release | ideal |
 |---|---|---|---|---|---|---|
-| 20 uW | 25.5 mV | 25.6 mV | 3.16 mV | 3.05 mV | -0.36 mV/us | -0.27 mV/us |
-| 100 uW | 104.9 mV | 100.3 mV | 40.9 mV | 59.8 mV | -3.78 mV/us | -3.90 mV/us |
+| 20 uW | 25.5 mV | 26.1 mV | 3.89 mV | 3.17 mV | -0.50 mV/us | -0.28 mV/us |
+| 100 uW | 105.1 mV | 102.3 mV | 41.4 mV | 62.3 mV | -3.51 mV/us | -3.97 mV/us |
 
-The 50 uW point has not been run in the sense bench. D_I reads 1.04 times its ideal at 20 uW
-and 0.68 times at 100 uW (the last cycle shown; the row takes the worst of the last six), and it
-reaches 90% of its converged value in 6 pump cycles. At 100 uW most of the shortfall is the
-chain's timing itself: a first-order model of the chain with these release edges, fed with the
-simulated V_IN, reads 34 mV there, because D_I averages a curvature that grows over its window
-and D_V is still climbing from its held value (Design failures, "Sensing chain, fourth pass").
+The bench also prints each deterministic error at D_I. At 20 uW and typical, D_V's slope error
+at D_I's release is worth +2.3 mV at D_I, the summing node stands 0.96 mV off V_REF, the release
+step times 1 + C_S/C_FB is -1.3 mV, D_I's pull on D_V is 0.43 mV and V_REF's curvature 0.34 mV,
+against a signal of 3.2 mV. Each should be under 0.3 mV, and only the rail (0.08 mV) is. D_I
+reaches 90% of its converged value in 7 pump cycles at 20 uW and 6 at 100 uW.
 
 ## Reference
 
@@ -155,6 +156,44 @@ The comparator has a PMOS-input preamp with a gain of about 3.5 on the analog ra
 that clears its memory after each decision, and a PMOS-input StrongARM with an SR latch on V_CTRL.
 Its offset is found by bisection in its bench.
 
+A source-coupled NMOS core was tried against the divider_transfer row. Its device came from
+the gm/ID sweep in `doc/tables/gmid_core.csv` (nfet_01v8 stays between 26.8 and 24.5 from 2 to
+200 nA at typical, where both PMOS types fall to 17 to 19), and it brought the transfer error to
+6.0 to 12.6%, but it settled and started too slowly to land (Design failures, "Divider, fourth
+pass").
+
+## Threshold and ripple benches
+
+The thresh bench steps the pump code through six values whose ideal equilibrium holds V_IN at
++15, +6, +2, -2, -6 and -15% of V_MPP, 24 us apart after a 41 us first step, and counts the
+decisions of the last 12 us of each step against the cycle-mean V_IN of the window each decision
+rests on. The threshold is interpolated where the share of "above" crosses one half. The inner
+four steps set the resolution near V_MPP, and the outer two give a figure where the threshold
+lies outside 6%. The array limits the low side: at 100 uW and fast_hot code 127 holds V_IN only
+about 2% below V_MPP. Note that each step leaves V_IN settling with a time constant near 15 us
+at 20 uW, and that settling has a curvature of its own that D_I reads, so the first decisions of
+a step lean toward "below" (Design failures, "Threshold sweep at slow_cold").
+
+The ripple bench runs the same sweep twice on one macro, first clean and then with a square of
+plus and minus 50 mV at 1 MHz on the storage node, which is driven through 1 ohm without its
+capacitor so that V_CTRL carries the ripple whole. The square is locked to the pump cycle, so its
+phase matters. `make ripple-phases` sweeps eight phases, and the deck picks each corner's worst
+phase by its supply. The sweep at typical (`signoff sim signoff/tiller.toml ripple --corner
+typical --at ripple_phase=0,...,7` on commit 984756f) gave these shifts, in % of V_MPP, where
+"none" means that the rippled run took one side over the whole sweep from +15 to -15%:
+
+| phase, eighths of 1 us | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| 20 uW | 2.97 | 1.24 | none | 5.02 | none | none | none | 9.16 |
+| 100 uW | 2.52 | 2.57 | 1.20 | 0.71 | none | none | 3.09 | none |
+
+Phase 4 (the square rising 1.5 us after a pair's CLK rise) gives no threshold at either light,
+so CI runs it at typical. At slow_cold and fast_hot the clean runs find no threshold either, so
+the sweep was not run there and those corners run phase 0 until the chain decides right there.
+The spread over the phases is far larger than the review's 0.3 to 0.7% estimate for the filtered
+rail, which points at the paths on V_CTRL (the sample and delay gate drivers and the comparator
+latch) rather than at the analog rail.
+
 ## Offsets from the kit's matching constants
 
 The constants come from `models_global.spice` of the kit (sigma of a pair's threshold difference
@@ -175,7 +214,9 @@ of standard-VT PMOS and larger signals, which is the next step after the chain c
 ## Current budget
 
 The control current measured by the steady bench is the current that the selector passes into
-V_CTRL: 11.96 uA at typical and 1.6 V, against 13 uA (CI run). The analog part, from the cells'
+V_CTRL: 12.15 uA at typical and 1.6 V, against 13 uA (CI run), where the CI run of commit
+28c38f6 gave 11.96 uA. The third rail section draws no current of its own, and the 0.19 uA has
+not been broken down. The analog part, from the cells'
 bias ratios, is about 10 uA (bias and V_REF 2.6, buffer 2.3, D_V 1.4, D_I 1.4, dividers 2.0,
 comparator 0.4); the rest is the clock generator, the pump drivers, the logic buffers and the
 selector. The CI run of commit c466228 gave 15.2 uA. Which of the changes since (the
@@ -184,16 +225,22 @@ not been broken down.
 
 ## What is not working yet
 
-At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, the
-threshold lies at +0.59, -0.95 and -2.7% of V_MPP at 20, 50 and 100 uW, and the first decision
-after a wake-up is right (CI run), but the corners decide on one side whatever V_IN is. At slow_cold D_V
-reads 41 to 58% high and D_I up to 5 times its value, because D_V's release transient has not
-settled by the sample (CI run). After a wake-up V_CM settles with a time constant of about 13 us, so D_V
-reads low and creeps through the first decisions, and at 100 uW from below the held D_I reads
--3 to -5 mV where it should be about +8 mV (scratch copies of the wake runs, typical): divider I
-sits near 1 mV at the first decision. A
-faster start of V_CM that keeps its filtering of the string's noise is the next step, then the
-corners of D_V's settling, then the converter offsets. Divider I's output resistor is still the
-whole-circuit trim set while D_I read 2.2 times its value at 20 uW (CI run of c2a56ee).
-`signoff/pending` lists every
-row with its figure from the CI run.
+At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, tracks at
+99.1%, and the threshold lies at +0.92, -0.87 and -2.28% of V_MPP at 20, 50 and 100 uW (CI run).
+At slow_cold and fast_hot every decision still takes one side whatever V_IN is, and no threshold
+turns up even over plus and minus 15%. The cause is the chain's accuracy at the corners. At
+slow_cold D_V reads 28% high at 20 uW, because the switch that splits R_F has 941 kohm of
+on-resistance at V_REF, and D_I carries 3 to 6 mV at 20 uW against deterministic errors of the
+same size at every corner. The switches that meet the 1% rule fix D_V, but their release charge
+does not scale with the signal and broke D_I at typical, with the present tau and with tau_D1 =
+5 us, tau_D2 = 30 us alike (Design failures, "Sensing chain, fifth pass"). So the next step is a
+switch with less charge for its conductance, or a signal-free replica whose release kick is taken
+off D_V, and only then the larger tau.
+
+Thirteen of 24 mismatch samples find a threshold, from -9.6 to +10.8% of V_MPP (CI run). That is
+what the offsets from the kit's constants predict, since the D_I path and divider I's numerator
+converter are far over their 11% share. The ripple moves the threshold by 0.7 to 9.2% at typical over the
+phases that leave a threshold at all, and at its worst phase the rippled run takes one side. A source-coupled NMOS divider core brought
+divider_transfer to 6.0 to 12.6% but settled and started too slowly to land, and a V_CM follower
+that starts V_CM within 20 us stopped the whole circuit's operating point at slow_cold (Design
+failures). `signoff/pending` lists every row with its figure from the CI run.

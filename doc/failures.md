@@ -537,3 +537,49 @@ chain at the three corners, with the bias and divider of the same hour.
 - **Inside the macro V_CM still drifts after 20 us.** At typical, 20 uW from below, V_CM moved
   3.4 mV between 16 and 56 us after release, following the analog rail as it recovered from 1.341
   to 1.397 V (whole-circuit wake run). The bias bench's rail does not reproduce that recovery.
+
+## Divider, fourth pass
+
+The core's device came from a gm/ID sweep of 40/4 candidates over 0.5 to 200 nA at 0.3 V of
+V_DS (doc/tables/gmid_core.csv, made by `make tables`). nfet_01v8 stays flat, from 26.8 to 24.5
+at typical, 29.4 to 26.7 at slow_cold and 23.4 to 21.6 at fast_hot between 2 and 200 nA.
+pfet_01v8 falls from 25.0 to 17.4 and needs 0.71 to 1.01 V of V_SG, and pfet_01v8_lvt falls from
+25.2 to 18.8 and leaks at fast_hot. The figures below are from scratch divider benches of an
+uncommitted design at the corner given.
+
+- **An NMOS copy of the seven-transistor core oscillated (typical).** Its loop through y runs at
+  the speed of I_NUM, while its follower runs on the fixed I_BIAS, and at 175 nA against 25 nA
+  the loop through y was the faster one. A source-coupled core (Q1 and Q3 on one gate, Q2 and Q4
+  on the other) has a single loop and replaced it.
+- **Core drains moved the current by about 1.3% per 100 mV** for a 20/4 nfet_01v8 at 10 nA, and
+  L = 8 was no better. All four core devices now sit under identical cascodes from one bias.
+- **The numerator converter lost about 4 mV at small inputs.** Its copy ran at 0.38 V of V_SD
+  against 0.6 to 0.95 V at the pass units. Cascodes on the pass, copy and bleed units, with L = 4
+  cascodes and L = 8 loads, took divider V from 17% to 3.4% and divider I's converter from 19% to
+  3.1%. A cascoded output mirror took its share from 5.6% to 0.9%.
+- **Divider I's core read 10%, because its denominator current (up to 175 nA) ran far from
+  I_BIAS (25 nA).** An 8:1 split of the denominator put it at 2.5 to 87 nA and 6.2%.
+- **The new core reached divider_transfer of 6.0, 6.4 and 12.6% (typical, slow_cold, fast_hot)
+  against 28 to 30%, but settled in 8.5, 8.8 and 6.3 us and started in 33.9, 35.8 and 23.8 us.**
+  After a D_I step the converter's gate moves for about 1.5 us before the output, and then the
+  core's loop overshoots by 8% and rings. A smaller converter capacitor, doubled tails, a larger
+  capacitor on the core loop or smaller pass devices moved settling only between 6.6 and 9.2 us,
+  and 2/4 pass units made the two loops oscillate together near 500 kHz. Because the committed
+  divider meets divider_startup at every corner, the new core did not land. At fast_hot its 12.6%
+  comes mostly from the output mirror at the smallest outputs (+7%), likely LVT PMOS leakage.
+- **Its offsets are still over 11% of the 20 uW signal** from the kit's constants: about 21% for
+  divider I and 14% for divider V, most of it the pass-against-copy match of the numerator
+  converter with its 25 nA bleed and the single-unit copies of I_BIAS and of the output mirror.
+- **At the present chain's tau ratio of 4 the new core's divider I does not start within the
+  wake sequence.** At the 20 uW MPP it carries 1.5 nA of numerator and 6.5 nA of core
+  denominator current, and its gate node g1 (about 0.5 pF) charges on that 6.5 nA: at typical
+  divider I took 118 us to come within 1% of its operating point (scratch, inputs held). Its
+  core loop crosses at 21 to 28 kHz with 69 to 74 deg (loop-break AC runs at the three corners).
+  A 3 x 3 loop capacitor raised the crossover to 67 kHz at 40 deg but the output railed during
+  start-up, and a 4:1 denominator split charged g1 twice as fast but left 28 deg and a 10 us ring.
+  Divider V's denominator converter had 6 to 8 deg near 470 kHz at all three corners, which is
+  the 500 kHz ringing above. More current density at the MPP would break the inversion limit at
+  the top of the range, so the input range or the tau ratio has to change first. Note also that
+  the divider bench judged start-up against its own late output, which called a divider that
+  had not started met. A bench that judges against the DC operating point is the first step of
+  the next pass.
