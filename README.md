@@ -25,7 +25,7 @@ faults found in the plan and their fixes are in `doc/design_review.rst`, the fai
 way in `doc/failures.md`, and the CPU time of every bench in `doc/ci-time.md`.
 
 Every block exists at transistor level on the kit's devices, and the whole circuit runs with the
-controller co-simulated in Icarus, judged by `signoff run` alone. In the CI run of commit 984756f
+controller co-simulated in Icarus, judged by `signoff run` alone. In the CI run of commit 9e8a39f
 (the results below), at typical the loop steps toward the maximum power point from 12% off on both
 sides at 20 and 100 uW, tracks at 99%, finds its decision threshold within 2.3% of V_MPP at 20, 50
 and 100 uW, and takes the right first decision after a wake-up. The corners still decide on one
@@ -35,7 +35,7 @@ more than 2% at most of its phases. What was tried against these, and why it did
 
 ## Results
 
-Figures of the CI run of commit 984756f on a clean clone (`bash .ci/run`, which runs
+Figures of the CI run of commit 9e8a39f on a clean clone (`bash .ci/run`, which runs
 `signoff run signoff/tiller.toml`), from the schematic view with estimated wire loads. A figure
 lists the corners in the order of the corners column; where a row has several light levels or
 sides, it gives their range at that corner. Only `SIGNOFF PASS` is signed off, and this run ends in

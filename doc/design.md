@@ -1,6 +1,6 @@
 # TILLER design
 
-Figures marked "CI run" come from the clean-clone CI run of commit 984756f, the run behind the
+Figures marked "CI run" come from the clean-clone CI run of commit 9e8a39f, the run behind the
 results table of the README.
 
 ## How the loop decides
