@@ -2,7 +2,7 @@ PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/tiller.toml
 
-.PHONY: all rtl venv test signoff track tables crossings ripple-phases clean
+.PHONY: all rtl venv test signoff track tables crossings ripple-phases timestep clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ crossings: all venv
 # ripple shift at eight phases of the square at every corner, outside CI
 ripple-phases: all venv
 	$(SIGNOFF) sim $(CONFIG) ripple --corner typical,slow_cold,fast_hot --at ripple_phase=0,1,2,3,4,5,6,7 --out build/ripple-phases
+
+# held D_I at 20 uW against the largest time step, outside CI
+timestep: all venv
+	$(SIGNOFF) sim benches/timestep.toml timestep --corner typical --at tmax=20n,10n,5n --out build/timestep
 
 tables: venv
 	$(PYTHON) -m tiller.tables

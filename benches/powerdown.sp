@@ -5,7 +5,8 @@ TILLER powerdown: current from the storage with PD held high
 .include lib/macro.inc
 .ic v(xdut.vin_core)={voc} v(vin_pin)={voc} v(cell)={voc}
 .save i(vstore) v(vctrl)
-.tran 50n 40u 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n 40u 0 10n
 .meas tran storage_a avg i(vstore) from=20u to=40u
 .meas tran current_na param='-storage_a*1e9'
 .control

@@ -43,7 +43,8 @@ Xabove above 0 0 vctrl vctrl above_b sky130_fd_sc_hd__buf_1
 .csparam vhigh={vdd + 0.05}
 .csparam vlow={vdd - 0.05}
 .save v(cell) v(above) v(phase)
-.tran 50n {sweep_stop} 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n {sweep_stop} 0 10n
 .control
 set num_threads=1
 run

@@ -97,7 +97,8 @@ Cdih dih 0 50f
 Cvinh vinh 0 50f
 
 .ic v(vin)={vmpp} v(vinf)={vmpp} v(vdda_diff)={vdd-0.08} v(vdda)={vdd-0.07} v(vdda1)={vdd-0.05} v(vout)={vdd}
-.tran 5n {tstop} 0 20n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n {tstop} 0 10n
 
 .control
 set num_threads=1
@@ -109,7 +110,7 @@ wrdata sense.dat v(vin) v(dv) v(di) v(vref) v(sample) v(blank1) v(blank2) v(xdi.
 
 * 1 mV forced into D_I's park path, over the first half of the run
 alter vpark dc = -1m
-tran 5n 48u 0 20n
+tran 1n 48u 0 10n
 linearize v(di) v(vref) v(sample)
 wrdata park.dat v(di) v(vref) v(sample)
 .endc

@@ -1,4 +1,4 @@
-TILLER settle: tracking within 100 clocks from four codes below the ideal MPP code
+TILLER settle: tracking from clock 100 on, from four codes below the ideal MPP code
 .param light_uw=100
 .param t_pd=1.2u
 * ideal MPP code from the pump equation I_IN = 2 f_P C_F (2 V_IN - V_OUT)
@@ -7,7 +7,9 @@ TILLER settle: tracking within 100 clocks from four codes below the ideal MPP co
 .include lib/macro.inc
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
 .csparam light_uw={light_uw}
-.tran 50n 205u 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+* six votes past clock 100, so that a loop still walking one way shows
+.tran 1n 300u 0 10n
 .control
 set num_threads=1
 run

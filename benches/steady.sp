@@ -18,7 +18,8 @@ Bp_out p_out 0 v = {vdd}*i(vstore)
 .save @m.xdut.xselector.xmpass.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xselector.xmstarta.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xselector.xmstartb.msky130_fd_pr__pfet_01v8[id]
-.tran 50n 60u 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n 60u 0 10n
 .meas tran p_in_avg avg v(p_in) from=44u to=60u
 .meas tran p_out_avg avg v(p_out) from=44u to=60u
 * More power out than in means a false solution (a slow_cold run once settled with the analog rail at

@@ -10,7 +10,8 @@ TILLER steer: code steps from V_IN 12% off V_MPP
 * 12% below V_MPP, still starts there
 .ic v(xdut.vin_core)={v_start} v(vin_pin)={v_start} v(cell)={v_start}
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)
-.tran 50n 112u 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n 112u 0 10n
 .control
 set num_threads=1
 run

@@ -26,7 +26,8 @@ Xdut vin_pin vout 0 clk pd pump_en code0 code1 code2 code3 code4 code5 code6 pha
 Xabove above 0 0 vctrl vctrl above_b sky130_fd_sc_hd__buf_1
 
 .save v(cell) v(above) v(phase)
-.tran 50n {sweep_stop} 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n {sweep_stop} 0 10n
 .control
 set num_threads=1
 run

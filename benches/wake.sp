@@ -9,7 +9,8 @@ TILLER wake: power-down release to the first valid decision, V_IN 8% or more off
 * the cell has held C_IN at V_OC through power-down
 .ic v(xdut.vin_core)={voc} v(vin_pin)={voc} v(cell)={voc}
 .save v(cell) v(valid) v(taken) v(decision) v(pd) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(xdut.xcore.divider_v_out) v(xdut.xcore.divider_i_out)
-.tran 50n 60u 0 50n
+* the steps at which D_I at 20 uW has converged (TILLER design, "Time step")
+.tran 1n 60u 0 10n
 .control
 set num_threads=1
 run

@@ -6,7 +6,8 @@ hand. They worked concrete cases by hand and in small numerical models, and no c
 simulated at that stage. A second reading of the plan added cases 12 to 16, and a review of the
 first transistor circuit added cases 17 to 32, and a review of the circuit that tracks at
 typical (sense runs at the three corners, divider runs with the core alone, ripple runs with the
-ripple applied in other ways) added cases 33 to 49. The table keeps each
+ripple applied in other ways) added cases 33 to 49, and later bench runs added cases 50 and 51.
+The table keeps each
 fault in our own words, with what we did about it and the run or test that shows the fix. A run
 named here is a bench of ``signoff/tiller.toml`` at the corner given; "not built yet" means the
 part is listed in ``signoff/pending``.
@@ -348,3 +349,16 @@ part is listed in ``signoff/pending``.
        chosen in the deck by the supply. Typical is swept (phase 4 is worst); slow_cold and
        fast_hot find no threshold without ripple yet, so they are not swept and run phase 0.
      - ripple_shift
+   * - 50
+     - fatal
+     - At 20 uW the 50 ns step read D_I at half its converged value, so the typical function and
+       thresholds held only at that step.
+     - Every whole-circuit deck and the sense bench run at 10 ns, where halving the step moves
+       D_I under 6%.
+     - make timestep
+   * - 51
+     - serious
+     - The settle bench read only the vote before clock 100, so a loop walking one step a vote
+       passed.
+     - It runs six votes past clock 100, takes the worst, and fails a code still walking one way.
+     - settle

@@ -32,6 +32,38 @@ def test_unknown_light_and_bad_photocurrent_fail():
         pv.mpp(0.0)
 
 
+def test_worst_track_finds_the_worst_window_in_either_order():
+    v_mpp, p_mpp = pv.mpp(PHOTOCURRENT)
+    # the cell sits at V_MPP except for one 16 us window at 80% of it, early or late
+    for low_from in (20e-6, 68e-6):
+        time, volts, amps = cell_waveform(lambda t: np.where((t >= low_from) & (t < low_from + 16e-6), 0.8 * v_mpp, v_mpp))
+        worst = measure.worst_track(time, volts, amps, p_mpp, 20e-6 + 16e-6, 16e-6, 4)
+        low = measure.track_pct(time, volts, amps, p_mpp, low_from, low_from + 16e-6)
+        assert worst == pytest.approx(low)
+        assert worst < 95
+    time, volts, amps = cell_waveform(lambda t: v_mpp + 0 * t)
+    assert measure.worst_track(time, volts, amps, p_mpp, 36e-6, 16e-6, 4) == pytest.approx(100, abs=0.01)
+
+
+def test_worst_track_needs_its_windows_inside_the_run():
+    v_mpp, p_mpp = pv.mpp(PHOTOCURRENT)
+    time, volts, amps = cell_waveform(lambda t: v_mpp + 0 * t)
+    with pytest.raises(MeasurementError):
+        measure.worst_track(time, volts, amps, p_mpp, 36e-6, 16e-6, 6)
+    with pytest.raises(MeasurementError):
+        measure.worst_track(time, volts, amps, p_mpp, 36e-6, 16e-6, 0)
+
+
+def test_walking_tells_a_walking_code_from_a_dithering_one():
+    assert measure.walking([1, 1, 1, 1])
+    assert measure.walking([-1, -1, -2, -1])
+    assert not measure.walking([1, -1, 1, -1])
+    assert not measure.walking([-1, -1, 0, -1])
+    assert not measure.walking([0, 0, 0, 0])
+    with pytest.raises(MeasurementError):
+        measure.walking([])
+
+
 def cell_waveform(v_of_t, stop=100e-6, points=20001):
     time = np.linspace(0, stop, points)
     volts = v_of_t(time)

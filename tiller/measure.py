@@ -76,6 +76,25 @@ def code_steps(time, code, start, period, count):
     return np.diff(np.asarray(code)[index])
 
 
+def worst_track(time, v_cell, i_cell, p_mpp, first_stop, period, count):
+    """Lowest track_pct over `count` back-to-back windows of `period`, the first ending at first_stop."""
+    if count < 1:
+        raise MeasurementError(f"a worst tracking figure needs one or more windows, not {count}")
+    stops = first_stop + period * np.arange(count)
+    if stops[-1] > time[-1]:
+        raise MeasurementError(f"the run ends at {time[-1] * 1e6:.1f} us, before the last window "
+                               f"({stops[-1] * 1e6:.1f} us)")
+    return min(track_pct(time, v_cell, i_cell, p_mpp, stop - period, stop) for stop in stops)
+
+
+def walking(steps):
+    """True when every one of the code steps moves the code, and all the same way."""
+    steps = np.sign(np.asarray(steps))
+    if steps.size == 0:
+        raise MeasurementError("walking needs one or more code steps")
+    return bool(np.all(steps == steps[0]) and steps[0] != 0)
+
+
 def steps_toward(steps, side):
     """How many code steps move V_IN toward V_MPP. side = +1 starts above V_MPP, where a higher code
     (more flying capacitance) lowers V_IN; side = -1 starts below, where a lower code raises it."""

@@ -172,13 +172,26 @@ def settle():
     release = measure.crossings(data["time"], data["pd"], 0.5 * parameter("vdd"), "fall")
     if release.size == 0:
         raise MeasurementError("PD is never released")
-    # the last vote period before clock 100 after release
+    # every vote period from the one that ends at clock 100 to the end of the run, the worst counts
     stop = release[0] + 100 * CLOCK_S
-    track = measure.track_pct(data["time"], data["vcell"], pv.current(data["vcell"], iph), p_mpp, stop - VOTE_S, stop)
-    codes = data["code"][np.searchsorted(data["time"], release[0] + CLOCK_S * np.arange(0, 101, 8))]
-    print(f"* code every 8 clocks from release: {list(codes)}")
+    track = measure.worst_track(data["time"], data["vcell"], pv.current(data["vcell"], iph), p_mpp,
+                                stop, VOTE_S, 1 + SETTLED_VOTES)
+    # codes read 1 us after each vote's pair start, so that no update edge is caught
+    marks = first_valid(data) + CLOCK_S / 2 + VOTE_S * np.arange(int((data["time"][-1] - first_valid(data)) / VOTE_S))
+    codes = data["code"][np.searchsorted(data["time"], marks, side="right") - 1]
+    print(f"* code every vote from VALID: {[int(code) for code in codes]}")
+    print(f"* worst P_IN/P_MPP from clock 100 on: {track:.2f}%")
+    # a loop that still steps one way at the end of the run has not settled, whatever it tracks now
+    last = measure.code_steps(data["time"], data["code"], marks[-1] - WALK_VOTES * VOTE_S, VOTE_S, WALK_VOTES)
+    if measure.walking(last):
+        raise MeasurementError(f"the code still steps one way in each of the last {WALK_VOTES} votes "
+                               f"({list(last)}), so the loop has not settled")
     show("track_pct", track)
-    show("final_code", data["code"][np.searchsorted(data["time"], stop)])
+    show("final_code", codes[-1])
+
+
+# the settle deck runs six votes past clock 100; four steps the same way mean a walking loop
+SETTLED_VOTES, WALK_VOTES = 6, 4
 
 
 def wake():
@@ -222,8 +235,8 @@ def code_sweep(data, vdd, steps, step_s, settle_s, lead_s):
     return np.array(v_in), np.array(share)
 
 
-# the decks step the code 200 ns after a pair's CLK rise: at 41.2, 65.2, 89.2, 113.2 and 137.2 us
-STEPS, STEP_S, SETTLE_S, LEAD_S = 6, 24e-6, 12e-6, 17.2e-6
+# the decks step the code 200 ns after a pair's CLK rise: at 41.2, 65.2 and 89.2 us
+STEPS, STEP_S, SETTLE_S, LEAD_S = 4, 24e-6, 12e-6, 17.2e-6
 
 
 def swept_threshold(data, label=""):

@@ -48,6 +48,34 @@ between the three.
 mppt_ctrl reads the latched decision at the fall of its clock that ends a high phase, and four
 decisions make a vote: three or four "above" step the code up, none or one step it down.
 
+## Time step
+
+Every whole-circuit deck and the sense bench cap the transient step at 10 ns and give ngspice a
+1 ns print step, which also sets the first step after each breakpoint. D_I at 20 uW is a
+few mV, and it is made of release kicks and held levels that depend on how finely the solver
+resolves each switch edge and the recovery after it, so a coarse step moves D_I by as much as its
+own size. The step was chosen by halving it until the held D_I at 20 uW moved by less than a
+tenth of itself. The runs are scratch copies of the decks of commit 7876b20 at typical with only
+the largest step changed (D_I - V_REF in mV):
+
+| run | 50 ns | 20 ns | 10 ns | 5 ns | 2.5 ns |
+|---|---|---|---|---|---|
+| code held at 40, 20 uW, V_IN 4.5% below V_MPP (whole circuit, held D_I over 160 to 200 us) | 2.10 | 3.09 | 4.44 | 4.54 | |
+| sense bench, 20 uW (D_I at the sample) | | 3.89 | 5.22 | 5.02 | 5.17 |
+| steer, 20 uW from below (held D_I over 80 to 100 us, with xtrtol=7) | 0.40 | | 3.21 | 3.04 | |
+
+All of these ran with a 1 ns print step. From 10 to 5 ns D_I moves by 2 to 6%, and from 20 to
+10 ns by 30 to 45%. The print step matters too: with 10 ns for both steps the steer deck's D_I
+before VALID came 13% above the 5 ns run's, and its third vote went the other way (3 steps toward
+V_MPP instead of 2), while a 1 or 2 ns print step kept D_I within 6.5% and gave 2, as the 5 ns run
+does, at no extra CPU time (scratch steer runs, typical). A 20 ns step with a
+reltol of 1e-4 came within 3% of the converged sense figure but cost twice the CPU time of the
+10 ns step, and gear integration or a trtol of 1 at 20 ns did not converge (3.44 and 4.67 mV in
+the sense bench). The 10 ns step costs about 1.5 times the CPU time of the 50 ns step (steer, 276
+against 188 s). `make timestep` reruns a held-code case at 20, 10 and 5 ns
+(`benches/timestep.sp`, the code whose ideal equilibrium is 4.5% below V_MPP). On the circuits
+of commit 7876b20 it read 2.94, 4.34 and 4.29 mV, with V_IN 5.7% below V_MPP.
+
 ## Sensing chain
 
 Each differentiator parks on its own summing node. While parked, the OTA closes on its own input,
@@ -164,15 +192,15 @@ pass").
 
 ## Threshold and ripple benches
 
-The thresh bench steps the pump code through six values whose ideal equilibrium holds V_IN at
-+15, +6, +2, -2, -6 and -15% of V_MPP, 24 us apart after a 41 us first step, and counts the
-decisions of the last 12 us of each step against the cycle-mean V_IN of the window each decision
-rests on. The threshold is interpolated where the share of "above" crosses one half. The inner
-four steps set the resolution near V_MPP, and the outer two give a figure where the threshold
-lies outside 6%. The array limits the low side: at 100 uW and fast_hot code 127 holds V_IN only
-about 2% below V_MPP. Note that each step leaves V_IN settling with a time constant near 15 us
-at 20 uW, and that settling has a curvature of its own that D_I reads, so the first decisions of
-a step lean toward "below" (Design failures, "Threshold sweep at slow_cold").
+The thresh bench steps the pump code through four values whose ideal equilibrium holds V_IN at
++10, +3, -3 and -10% of V_MPP, 24 us apart after a 41 us first step, and counts the decisions of
+the last 12 us of each step against the cycle-mean V_IN of the window each decision rests on. The
+threshold is interpolated where the share of "above" crosses one half, so a threshold outside
+plus and minus 10% gives no figure. Four steps instead of six keep the sweep at 113 us, which
+pays for the 10 ns step. The array limits the low side: at 100 uW and fast_hot code 127 holds
+V_IN only about 2% below V_MPP. Note that each step leaves V_IN settling with a time constant near
+15 us at 20 uW, and that settling has a curvature of its own that D_I reads, so the first
+decisions of a step lean toward "below" (Design failures, "Threshold sweep at slow_cold").
 
 The ripple bench runs the same sweep twice on one macro, first clean and then with a square of
 plus and minus 50 mV at 1 MHz on the storage node, which is driven through 1 ohm without its
@@ -180,7 +208,8 @@ capacitor so that V_CTRL carries the ripple whole. The square is locked to the p
 phase matters. `make ripple-phases` sweeps eight phases, and the deck picks each corner's worst
 phase by its supply. The sweep at typical (`signoff sim signoff/tiller.toml ripple --corner
 typical --at ripple_phase=0,...,7` on commit 984756f) gave these shifts, in % of V_MPP, where
-"none" means that the rippled run took one side over the whole sweep from +15 to -15%:
+"none" means that the rippled run took one side over the whole sweep, then from +15 to -15% at
+a 50 ns step:
 
 | phase, eighths of 1 us | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|

@@ -583,3 +583,61 @@ uncommitted design at the corner given.
   the divider bench judged start-up against its own late output, which called a divider that
   had not started met. A bench that judges against the DC operating point is the first step of
   the next pass.
+
+## Time step
+
+- **At typical and 20 uW the loop stepped away from V_MPP once the time step was fine enough.**
+  The whole-circuit decks capped the step at 50 ns and the sense bench at 20 ns, and no deck had
+  been checked by halving its step on a figure that reads D_I. With the code held 4.5% below
+  V_MPP at 20 uW the held D_I read 2.10, 3.09, 4.44 and 4.54 mV at 50, 20, 10 and 5 ns, and the
+  steer deck from 13% below V_MPP gave 4 steps toward V_MPP at 50 ns but 2 at 10 and at 5 ns
+  (scratch copies of the decks of commit 7876b20, typical, only the step changed). D_I is made of
+  release kicks and recoveries, and how large they come out depends on how finely the solver
+  resolves them: the 20 ns sense run shows point-to-point ringing of the trap rule on D_I's
+  summing node after its release, which the 5 ns run does not. Fix: every whole-circuit deck and the
+  sense bench run at 10 ns with a 1 ns print step, where halving the step moves D_I by 2 to 6%
+  (TILLER design, "Time step"), and the thresh and ripple sweeps went from six code steps to four
+  to pay for part of it.
+
+## Sensing chain at the 10 ns step
+
+The scratch runs are `signoff sim` of copies of the sense deck at 10 ns, and of the whole
+macro's thresh and steer decks at 10 ns with the four-step sweep, with one change each. At 10 ns
+the committed chain reads D_I at +65% and -24% at typical (20 and 100 uW), +67% and -7% at
+fast_hot and +20% and -110% at slow_cold, and D_V's slope at D_I's release is -0.58 mV/us
+against -0.28 mV/us ideal at typical, 20 uW.
+
+- **D_V's release moves D_V for more than a microsecond (typical, 20 uW, waveforms of the
+  buffer output, D_V's drive and summing node saved).** The buffer output has settled 1.9 us
+  into the pair, and tau_D1 d2V_IN/dt2 has reached its ramp value by 2.3 us, but D_V falls by
+  0.86 mV in the first 100 ns after its release at 1.78 us and climbs back over 1.2 us, so at
+  D_I's release D_V still moves at twice its ideal slope. Ideal switches in place of D_V's park,
+  output or R_F split switch in turn (a diagnostic only) left that slope at -0.57 to -0.89 mV/us,
+  so switch charge alone is not the cause. Parked, the OTA output sits at V_REF while the held
+  output stands at the signal, so at release the output node's charge is shared with the drive
+  node's few tens of fF, a kick in proportion to the level.
+- **First attempt: larger hold capacitors, against that charge sharing.** D_V's hold capacitor
+  at 2 pF brought D_V's slope at D_I's release from -0.58 to -0.42 mV/us, but D_I read +75% and
+  -20%. With D_I's at 4 pF as well, D_I read +10% and -55% at typical but +160% and -22% at
+  fast_hot and -163% and -175% at slow_cold, and in the whole macro at typical the steer deck gave
+  1, 2, 4 and 4 steps toward V_MPP (20 uW from below and above, 100 uW from below and above) and
+  thresh +7.0, -0.7 and +4.9% at 20, 50 and 100 uW. D_I at 2 pF read +49% and -36%. Not landed.
+- **Second attempt: D_V's R_F split set again at the converged step.** The split fsw moves the
+  release kick of R_F's own charge. Over 0.35 to 0.55, D_I at 20 uW went from +99 to -54% at
+  typical but from +54 to +100% at fast_hot, and at slow_cold from +139 to -383%, where D_V
+  itself reads 28% high through the split switch's 941 kohm. At fsw 0.45 the whole macro at
+  typical met the main function (3, 3, 3 and 4 steps toward V_MPP) and gave thresholds of +3.2,
+  -2.5 and -2.1%. But the split that keeps the worst error over the three corners smallest is
+  the committed 0.40 (D_I within +67% and -110% there, against +78% and -139% at 0.45, and D_V's
+  slope error at D_I's release 110% of its ideal at worst against 162%), so 0.45 would be a
+  choice from typical alone. fast_hot's error hardly moves with the split (D_V's slope at D_I's
+  release -0.61 to -0.82 mV/us against -0.32), so a second cause acts there. Not landed.
+- **Third attempt: the split switch under 1% of R_F at every corner.** With 2/0.15 LVT NMOS and
+  2/0.35 LVT PMOS in both R_F lines D_V came within -3.5 to +2.2% at all three corners, but D_I
+  read -355 to -1068% at 20 uW at typical and slow_cold (fsw 0.40 to 0.50) and +96 and +124% at
+  fast_hot (fsw 0.40 and 0.45), because the larger switches' charge drives D_V's slope at D_I's release to +1.0 to
+  +2.6 mV/us. The fifth pass saw the same at the coarser step. Not landed.
+- **What follows.** Each attempt moves a release kick whose balance changes with the corner,
+  and D_I at 20 uW is the small difference of those kicks. The chain has to stop relying on that
+  balance: the parked OTA output held at its output's level, or a release kick that does not
+  depend on the corner, before the split or the switches are set again.
