@@ -1,6 +1,6 @@
 # TILLER design
 
-Figures marked "CI run" come from the clean-clone CI run of commit 9e8a39f, the run behind the
+Figures marked "CI run" come from the clean-clone CI run of commit 9335cbf, the run behind the
 results table of the README.
 
 ## How the loop decides
@@ -71,8 +71,8 @@ V_MPP instead of 2), while a 1 or 2 ns print step kept D_I within 6.5% and gave 
 does, at no extra CPU time (scratch steer runs, typical). A 20 ns step with a
 reltol of 1e-4 came within 3% of the converged sense figure but cost twice the CPU time of the
 10 ns step, and gear integration or a trtol of 1 at 20 ns did not converge (3.44 and 4.67 mV in
-the sense bench). The 10 ns step costs about 1.5 times the CPU time of the 50 ns step (steer, 276
-against 188 s). `make timestep` reruns a held-code case at 20, 10 and 5 ns
+the sense bench). The 10 ns step costs about 1.5 times the CPU time of the 50 ns step with three runs at once
+(steer, 276 against 188 s), and about 2.8 times in the CI run with eight at once (CI time). `make timestep` reruns a held-code case at 20, 10 and 5 ns
 (`benches/timestep.sp`, the code whose ideal equilibrium is 4.5% below V_MPP). On the circuits
 of commit 7876b20 it read 2.94, 4.34 and 4.29 mV, with V_IN 5.7% below V_MPP.
 
@@ -95,8 +95,10 @@ details make that release clean, and each was found in a transient (see Design f
   summing node, so at release the poly's charge moves mostly inside the line. With R_F from the
   OTA output, parked at V_REF, that charge was drawn through the held output and the summing node,
   and D_V recovered from its release so slowly that D_I read 2.2 times its value at 20 uW (CI run
-  of c2a56ee). fsw is
-  0.4 in D_V and 0.2 in D_I, set in the sense bench (Design failures, "Sensing chain, fourth pass").
+  of c2a56ee). fsw is 0.4 in D_V and 0.2 in D_I, set in the sense bench (Design failures,
+  "Sensing chain, fourth pass"). At the 10 ns step D_V's split was swept again from 0.35 to 0.55
+  at the three corners, and 0.4 still keeps the worst D_I error over them smallest (Design
+  failures, "Sensing chain at the 10 ns step").
 - The park and output switches are driven break-before-make from a poly-RC delay of about 5 ns
   and four kit gates, so the OTA never drives its own input and the held node at once.
 - The D_V park ends 0.6 us after phase rises, and its delay RC is emptied while phase is low, so
@@ -108,11 +110,11 @@ do not reach the two differentiators.
 
 The switches in series with R_F do not meet the rule that a switch stays under 1% of the
 resistance in series with it at slow_cold. The split switch (0.42/0.15 NMOS with a 0.42/0.35
-LVT PMOS) measures 941 kohm at V_REF (0.565 V on a 1.33 V rail), and that is why D_V reads 41 to
-58% high at slow_cold. Switches of 2/0.15 LVT NMOS with 2/0.35 LVT PMOS measure at most
+LVT PMOS) measures 941 kohm at V_REF (0.565 V on a 1.33 V rail), and that is why D_V reads 14 to
+28% high at slow_cold (CI run). Switches of 2/0.15 LVT NMOS with 2/0.35 LVT PMOS measure at most
 40.8 kohm from 0.56 to 1.05 V and brought D_V within -0.95 to +2.9% at every corner, but the
 charge they leave at D_V's release does not scale with the signal, and D_I then read -116% at
-typical, 20 uW (Design failures, "Sensing chain, fifth pass"). So the small switches stay until
+typical, 20 uW (Design failures, "Sensing chain, fifth pass"), and -355% at the 10 ns step. So the small switches stay until
 a switch with less charge for its conductance is found. Note also that the simulator applies
 about 0.035 fF/um of poly capacitance to res_high_po at w = 0.35 um (an AC run of one 500 um
 resistor read 17.4, 21.4 and 13.6 fF at typical, slow_cold and fast_hot), a quarter of what the
@@ -123,7 +125,7 @@ kit's parameter files suggest. C_k is still sized from the larger figure.
 | D_V | 2.5 us | 1 pF | 2.5 Mohm, fsw 0.4 | 0.5 us | 20 kohm | 1 kohm | 8/1, 8/1 LVT | 6 x 6 um, held output |
 | D_I | 10 us | 3.3 pF | 3 Mohm, fsw 0.2 | 1.2 us | 60 kohm | 10 kohm | 40/2, 4/6 LVT | 8 x 8 um, OTA output |
 
-The 1 mV forced into D_I's park path moves D_I by 1.005 and 1.03 mV at 20 and 100 uW (sense bench,
+The 1 mV forced into D_I's park path moves D_I by 1.005 and 0.87 mV at 20 and 100 uW (sense bench,
 typical, CI run), where a park off the summing node would multiply it by C_S/C_FB.
 
 ## Signal levels
@@ -136,14 +138,16 @@ ideal D_I comes from the cell current's slope and curvature with the measured ta
 
 | light | D_V - V_REF | ideal | D_I - V_REF | ideal | D_V slope at D_I's release | ideal |
 |---|---|---|---|---|---|---|
-| 20 uW | 25.5 mV | 26.1 mV | 3.89 mV | 3.17 mV | -0.50 mV/us | -0.28 mV/us |
-| 100 uW | 105.1 mV | 102.3 mV | 41.4 mV | 62.3 mV | -3.51 mV/us | -3.97 mV/us |
+| 20 uW | 25.7 mV | 26.1 mV | 5.22 mV | 3.17 mV | -0.58 mV/us | -0.28 mV/us |
+| 100 uW | 105.3 mV | 102.3 mV | 47.3 mV | 62.2 mV | -4.35 mV/us | -3.97 mV/us |
 
 The bench also prints each deterministic error at D_I. At 20 uW and typical, D_V's slope error
-at D_I's release is worth +2.3 mV at D_I, the summing node stands 0.96 mV off V_REF, the release
-step times 1 + C_S/C_FB is -1.3 mV, D_I's pull on D_V is 0.43 mV and V_REF's curvature 0.34 mV,
-against a signal of 3.2 mV. Each should be under 0.3 mV, and only the rail (0.08 mV) is. D_I
-reaches 90% of its converged value in 7 pump cycles at 20 uW and 6 at 100 uW.
+at D_I's release is worth +3.1 mV at D_I, the summing node stands 1.16 mV off V_REF, the release
+step times 1 + C_S/C_FB is -2.8 mV and D_I's pull on D_V is 0.37 mV, against a signal of 3.2 mV.
+Each should be under 0.3 mV, and only V_REF's curvature (0.03 mV) and the rail (0.08 mV) are. D_I
+reaches 90% of its converged value in 5 pump cycles at 20 uW and 6 at 100 uW. These are the
+figures at the 10 ns step. At the old 20 ns step the same bench read D_I at 3.89 mV (20 uW), which
+looked far better than it was.
 
 ## Reference
 
@@ -151,8 +155,8 @@ V_REF comes from an NMOS diode at 200 nA and is copied onto the V_REF line by a 
 with 2 uA of pull-up: XMf1r shifts the diode down by one V_SG, XMf1 shifts it back up and XMf2
 shunts. A scratch deck with ideal bias currents put its output conductance at 110 to 200 uS at
 1 kHz (the plan aimed at 300 uS). V_REF is 0.43, 0.50 and 0.56 V at fast_hot, typical and
-slow_cold (startup bench, signoff sim of an earlier state of this design), and it moves by 2.2 uV
-at 20 uW and 14 uV at 100 uW inside the sensed window (sense bench, typical, CI run).
+slow_cold (startup bench, signoff sim of an earlier state of this design), and it moves by 2.0 uV
+at 20 uW and 18.4 uV at 100 uW inside the sensed window (sense bench, typical, CI run).
 
 ## Decision core
 
@@ -243,9 +247,9 @@ of standard-VT PMOS and larger signals, which is the next step after the chain c
 ## Current budget
 
 The control current measured by the steady bench is the current that the selector passes into
-V_CTRL: 12.15 uA at typical and 1.6 V, against 13 uA (CI run), where the CI run of commit
-28c38f6 gave 11.96 uA. The third rail section draws no current of its own, and the 0.19 uA has
-not been broken down. The analog part, from the cells'
+V_CTRL: 12.37 uA at typical and 1.6 V, against 13 uA (CI run). The CI run of commit 9e8a39f gave
+12.15 uA with the same circuits at the 50 ns step, and that of commit 28c38f6 11.96 uA. The third
+rail section draws no current of its own, and the difference has not been broken down. The analog part, from the cells'
 bias ratios, is about 10 uA (bias and V_REF 2.6, buffer 2.3, D_V 1.4, D_I 1.4, dividers 2.0,
 comparator 0.4); the rest is the clock generator, the pump drivers, the logic buffers and the
 selector. The CI run of commit c466228 gave 15.2 uA. Which of the changes since (the
@@ -254,22 +258,34 @@ not been broken down.
 
 ## What is not working yet
 
-At typical the loop steps toward V_MPP from 12% off on both sides at 20 and 100 uW, tracks at
-99.1%, and the threshold lies at +0.92, -0.87 and -2.28% of V_MPP at 20, 50 and 100 uW (CI run).
-At slow_cold and fast_hot every decision still takes one side whatever V_IN is, and no threshold
-turns up even over plus and minus 15%. The cause is the chain's accuracy at the corners. At
-slow_cold D_V reads 28% high at 20 uW, because the switch that splits R_F has 941 kohm of
-on-resistance at V_REF, and D_I carries 3 to 6 mV at 20 uW against deterministic errors of the
-same size at every corner. The switches that meet the 1% rule fix D_V, but their release charge
-does not scale with the signal and broke D_I at typical, with the present tau and with tau_D1 =
-5 us, tau_D2 = 30 us alike (Design failures, "Sensing chain, fifth pass"). So the next step is a
-switch with less charge for its conductance, or a signal-free replica whose release kick is taken
-off D_V, and only then the larger tau.
+At typical and 100 uW the loop steps toward V_MPP from 12% off on both sides and tracks at 98.4%
+(CI run). At 20 uW from below it takes only two of its first four steps toward V_MPP, then holds
+and steps away, so function_typical is not met. The threshold at typical lies at -2.14% of V_MPP
+at 100 uW and -6.09% at 50 uW, and at 20 uW every decision says "above" from +9 to -10.6%. These
+figures come from the 10 ns step. The 50 ns step that the decks had before read D_I at 20 uW at
+about half its converged value, and the typical figures it gave (a main function met from both
+sides, thresholds within 2.3%) do not hold.
 
-Thirteen of 24 mismatch samples find a threshold, from -9.6 to +10.8% of V_MPP (CI run). That is
+The cause is D_I's accuracy. At 20 uW and typical D_I reads 5.2 mV against 3.2 mV, and its
+deterministic errors are of its own size, D_V's slope at D_I's release (twice its ideal) the
+largest. That slope comes from D_V's release kick, whose balance between R_F's own charge, the
+switch charge and the charge shared between the parked OTA output and the held output moves with
+the corner. Three attempts at the 10 ns step did not land (Design failures, "Sensing chain at the
+10 ns step"). D_V's split at 0.45 met the main function and the thresholds at typical, but the
+three corners choose 0.40. Larger hold capacitors and split switches under 1% of R_F each moved
+the error between the corners without shrinking it. The next step is a release that does not rest
+on that balance, for example a parked OTA output held at its output's level.
+
+At slow_cold the loop does not settle. Every vote steps the code down, from 67 at VALID to 53 at
+the end of the settle run, so track_corners has no figure there. At slow_cold D_V reads 14 to 28%
+high, because the switch that splits R_F has 941 kohm of on-resistance at V_REF, and the corners'
+decisions still take one side in most runs. fast_hot finds a threshold at 20 uW (-0.69%) and none
+at 50 and 100 uW.
+
+Fifteen of 24 mismatch samples find a threshold, from -9.5 to +6.0% of V_MPP (CI run). That is
 what the offsets from the kit's constants predict, since the D_I path and divider I's numerator
-converter are far over their 11% share. The ripple moves the threshold by 0.7 to 9.2% at typical over the
-phases that leave a threshold at all, and at its worst phase the rippled run takes one side. A source-coupled NMOS divider core brought
-divider_transfer to 6.0 to 12.6% but settled and started too slowly to land, and a V_CM follower
-that starts V_CM within 20 us stopped the whole circuit's operating point at slow_cold (Design
-failures). `signoff/pending` lists every row with its figure from the CI run.
+converter are far over their 11% share. No ripple run finds a threshold: only the clean run at
+typical, 100 uW has one, and its rippled run decides the wrong way round. A source-coupled NMOS
+divider core brought divider_transfer to 6.0 to 12.6% but settled and started too slowly to land,
+and a V_CM follower that starts V_CM within 20 us stopped the whole circuit's operating point at
+slow_cold (Design failures). `signoff/pending` lists every row with its figure from the CI run.
